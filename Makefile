@@ -1,0 +1,40 @@
+# ==============================================================================
+# Makefile
+# Simulation, tests and sign-off of the ADC column
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER  ?= tt
+
+.PHONY: sim test check signoff pending plots clean
+
+# whole column at one corner
+sim:
+	$(SIGNOFF) sim signoff/adc.toml conversion --corner $(CORNER)
+
+# product code and logic tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# tests, then every configuration signed off whole
+check: test
+	@status=0; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "== signoff/pending =="
+	@cat signoff/pending
+
+# datasheet plots from the last sign-off runs
+plots:
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

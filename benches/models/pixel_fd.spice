@@ -1,0 +1,25 @@
+* ==============================================================================
+* pixel_fd.spice
+* Floating diffusion, hard reset and charge transfer
+* ==============================================================================
+
+* Bench model, not part of the IP. px_rst high resets fd to vdd through the
+* PMOS (a hard reset, as a boosted reset gate gives); tx_step moves down by the
+* transfer step and couples its charge into fd through the kit capacitor.
+
+.subckt pixel_fd fd px_rst tx_step vdd vss
+
+* reset gate drive
+X_rst_inv  px_rst  vss  vss  vdd  vdd  rst_gate  sky130_fd_sc_hd__inv_1
+
+* reset transistor
+XM_rst     fd  rst_gate  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
++          ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
+* floating diffusion junction
+XD_fd      vss  fd  sky130_fd_pr__diode_pw2nd_05v5  area=1.5e-12  perim=5e-6
+
+* transfer coupling
+XC_tx      fd  tx_step  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+
+.ends pixel_fd
