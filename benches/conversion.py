@@ -27,8 +27,8 @@ CYCLE_ORIGIN   = 65e-9        # first clock edge after start, count 0
 TRANSFER_COUNT = 212
 TX_DELAY       = 100e-9       # transfer edge after px_tx rises
 STOP           = CYCLE_ORIGIN + 452 * measure.COUNT_S
-NOMINAL_GAIN   = 0.88         # follower, for sizing the bench's step only
-FD_COUPLING    = 0.8          # fd step over tx_step step, bench estimate
+NOMINAL_GAIN   = 0.91         # follower, for sizing the bench's step only
+FD_COUPLING    = 0.66         # fd step over tx_step step, bench estimate
 
 LOGIC_OUT = (["px_rst", "px_tx", "az", "ramp_rst", "ramp_run", "convert_reset",
               "convert_signal", "done"]

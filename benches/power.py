@@ -25,10 +25,8 @@ def power_control():
     lines = [".save v(supply) " + " ".join(f"v(vdd_{block})" for block in BLOCKS),
              ".control", f"tran 0.2n {stop + 20e-9:.6g}"]
     for block in BLOCKS:
-        lines.append(f"meas tran i_{block} avg (v(supply) - v(vdd_{block})) "
-                     f"from={start:.6g} to={stop:.6g}")
-        lines.append(f"meas tran v_{block} avg v(vdd_{block}) from={start:.6g} to={stop:.6g}")
-        lines.append(f"let p_{block} = i_{block} * v_{block}")
+        lines.append(f"let draw_{block} = (v(supply) - v(vdd_{block})) * v(vdd_{block})")
+        lines.append(f"meas tran p_{block} avg draw_{block} from={start:.6g} to={stop:.6g}")
         lines.append(f"echo value {block} $&p_{block}")
     lines.append(".endc")
     return "\n".join(lines)

@@ -12,8 +12,15 @@
 * reset gate drive
 X_rst_inv  px_rst  vss  vss  vdd  vdd  rst_gate  sky130_fd_sc_hd__inv_1
 
-* reset transistor
-XM_rst     fd  rst_gate  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
+* reset transistor, long to hold its leakage off fd at ff_hot
+XM_rst     fd  rst_gate  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.5
++          ad=0.2436  as=0.2436  pd=2.42  ps=2.42
+
+* Half-size dummy, driven in the opposite phase just after the reset gate.
+* Without it the gate edge lifts fd some 30 mV above vdd, where the reset
+* drain junction conducts and fd droops by several mV per us at ff_hot.
+X_dummy_inv  rst_gate  vss  vss  vdd  vdd  dummy_gate  sky130_fd_sc_hd__inv_1
+XM_dummy   fd  dummy_gate  fd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5
 +          ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 * floating diffusion junction
