@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: sim test check signoff pending plots clean
+.PHONY: sim test check pending clean
 
 # whole column at one corner
 sim:
@@ -31,10 +31,6 @@ check: test
 pending:
 	@echo "== signoff/pending =="
 	@cat signoff/pending
-
-# datasheet plots from the last sign-off runs
-plots:
-	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

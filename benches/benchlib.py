@@ -49,13 +49,13 @@ def logic_drive(name, level_before, level_after, at, supply="vdd_logic"):
             f"X_{name}_buf  {name}_in  0  0  {supply}  {supply}  {name}  sky130_fd_sc_hd__buf_2\n")
 
 
-def ramp_fixture(copies=320):
-    """Bias, ramp generator and the lumped array load; ramp released at RAMP_START."""
-    return supplies(["bias", "ramp", "logic"]) + f"""
+def shared_blocks(copies):
+    """Reference current, bias, ramp generator and the lumped array load."""
+    return f"""
 * reference current
 I_ref     vdd_bias  iref  {IREF_A}
 
-* blocks
+* shared blocks
 X_bias    iref  vbn  vbc  iramp  vdd_bias  0  bias
 X_ramp    iramp  trim0 trim1 trim2 trim3 trim4 trim5  rst  run  ramp  vdd_ramp  0  ramp_generator
 
@@ -63,10 +63,14 @@ X_ramp    iramp  trim0 trim1 trim2 trim3 trim4 trim5  rst  run  ramp  vdd_ramp  
 X_load    ramp  ramp_far  columns  az  az_level  0  ramp_load  copies={copies}
 V_columns columns   0  {COLUMN_V}
 V_az_lvl  az_level  0  {AZ_LEVEL_V}
-V_az      az        0  0
+"""
 
-* ramp control
-""" + logic_drive("rst", 1, 0, RAMP_START) + logic_drive("run", 0, 1, RAMP_START)
+
+def ramp_fixture(copies=320):
+    """The shared blocks alone, auto-zero open, ramp released at RAMP_START."""
+    return (supplies(["bias", "ramp", "logic"]) + shared_blocks(copies)
+            + "V_az      az        0  0\n\n* ramp control\n"
+            + logic_drive("rst", 1, 0, RAMP_START) + logic_drive("run", 0, 1, RAMP_START))
 
 
 def search_deck(env, title):
@@ -85,6 +89,15 @@ def search_deck(env, title):
 .endc
 .end
 """
+
+
+def run_bench(name, main):
+    """Runs a command bench; any failure is reported and exits non-zero."""
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, trim.TrimError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def trim_search(env, folder):

@@ -10,12 +10,11 @@ buffers between the logic and the switches.
 """
 
 import subprocess
-import sys
 
 import numpy as np
 
 import benchlib
-from benchlib import measure, spice, trim
+from benchlib import measure, spice
 
 # inputs, in expected codes; the last steps the pixel above its reset level
 INPUTS = {"dark": 0, "low": 24, "light": 64, "above": -64}
@@ -88,16 +87,7 @@ def column_deck(env, code, step_codes, control=None):
 .include {env.root}/benches/models/column_line.spice
 {benchlib.trim_pins(code)}
 {benchlib.supplies(["bias", "ramp", "column", "logic"])}
-* reference current
-I_ref     vdd_bias  iref  {benchlib.IREF_A}
-
-* shared blocks
-X_bias    iref  vbn  vbc  iramp  vdd_bias  0  bias
-X_ramp    iramp  trim0 trim1 trim2 trim3 trim4 trim5  rst  run  ramp  vdd_ramp  0  ramp_generator
-X_load    ramp  ramp_far  columns  az  az_level  0  ramp_load  copies=319
-V_columns columns   0  {benchlib.COLUMN_V}
-V_az_lvl  az_level  0  {benchlib.AZ_LEVEL_V}
-
+{benchlib.shared_blocks(319)}
 * pixel
 X_fd      fd  px_rst  tx_step  vdd_column  0  pixel_fd
 V_tx      tx_step  0  PWL(0 0 {t_tx:.6g} 0 {t_tx + 2e-9:.6g} {tx_step:.6g})
@@ -251,8 +241,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, trim.TrimError) as error:
-        print(f"conversion: {error}", file=sys.stderr)
-        sys.exit(1)
+    benchlib.run_bench("conversion", main)

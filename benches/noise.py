@@ -13,7 +13,6 @@ open-loop gain. Both are stationary analyses, so the result is an estimate.
 """
 
 import math
-import sys
 
 import numpy as np
 
@@ -33,17 +32,8 @@ RAMP_COUNTS  = 16 + 24
 
 
 def column(az_high):
-    return benchlib.supplies(["bias", "ramp", "column", "logic"]) + f"""
-* reference current
-I_ref     vdd_bias  iref  {benchlib.IREF_A}
-
-* shared blocks, ramp held in reset
-X_bias    iref  vbn  vbc  iramp  vdd_bias  0  bias
-X_ramp    iramp  trim0 trim1 trim2 trim3 trim4 trim5  rst  run  ramp  vdd_ramp  0  ramp_generator
-X_load    ramp  ramp_far  columns  az  az_level  0  ramp_load  copies=319
-V_columns columns   0  {benchlib.COLUMN_V}
-V_az_lvl  az_level  0  {benchlib.AZ_LEVEL_V}
-""" + benchlib.logic_drive("rst", 1, 1, 1e-9) + benchlib.logic_drive("run", 0, 0, 1e-9) + f"""
+    return (benchlib.supplies(["bias", "ramp", "column", "logic"]) + benchlib.shared_blocks(319)
+            + "\n* ramp held in reset\n") + benchlib.logic_drive("rst", 1, 1, 1e-9) + benchlib.logic_drive("run", 0, 0, 1e-9) + f"""
 * auto-zero control
 .param az_on={1 if az_high else 0}
 V_az_in   az_in  0  {{az_on*vdd}}
@@ -230,8 +220,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, noise.SpectrumError, ValueError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    benchlib.run_bench("noise", main)

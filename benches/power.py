@@ -8,11 +8,10 @@ cycle, with each block's supply read through its 1 ohm feed. The bias block
 is shared by 320 columns, so its share is added to the column.
 """
 
-import sys
 
 import benchlib
 import conversion
-from benchlib import measure, spice, trim
+from benchlib import measure, spice
 
 COLUMNS = 320
 CYCLE   = 446 * measure.COUNT_S
@@ -48,8 +47,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, trim.TrimError) as error:
-        print(f"power: {error}", file=sys.stderr)
-        sys.exit(1)
+    benchlib.run_bench("power", main)

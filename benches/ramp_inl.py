@@ -3,10 +3,9 @@
 # Ramp INL over the full span after trim
 # ==============================================================================
 
-import sys
 
 import benchlib
-from benchlib import measure, spice, trim
+from benchlib import measure, spice
 
 LEAD_IN = 16
 
@@ -41,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, trim.TrimError) as error:
-        print(f"ramp_inl: {error}", file=sys.stderr)
-        sys.exit(1)
+    benchlib.run_bench("ramp_inl", main)

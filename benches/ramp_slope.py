@@ -3,7 +3,6 @@
 # Trimmed and untrimmed ramp slope at a corner
 # ==============================================================================
 
-import sys
 
 import benchlib
 from benchlib import measure, spice, trim
@@ -49,8 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, trim.TrimError) as error:
-        print(f"ramp_slope: {error}", file=sys.stderr)
-        sys.exit(1)
+    benchlib.run_bench("ramp_slope", main)

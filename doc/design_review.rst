@@ -10,8 +10,9 @@ Design review of the ADC column
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had only the
-specification and the plan, and a second reading of the plan followed later.
+The architecture was reviewed before design work by reviewers who had only
+the specification and the architecture, and a second reading of the
+architecture followed later.
 Each finding below gives the failing case, its severity, the fix, and the test
 or run that covers it in this project.
 
@@ -74,7 +75,7 @@ or run that covers it in this project.
      - The ramp_inl and ramp_slope benches at ff_hot, each printing the chosen
        ``trim_code``.
    * - R6
-     - The plan's benches did not print every figure that the limits name,
+     - The planned benches did not print every figure that the limits name,
        and the noise bench left out the ramp generator.
      - minor
      - Every figure printed; the ramp generator is in the noise bench, whose

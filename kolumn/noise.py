@@ -20,6 +20,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from kolumn.measure import MeasureError, read_wrdata
+
 CDS_CONSTANT = 2.5
 MIN_POINTS   = 8
 
@@ -59,18 +61,9 @@ def check_spectrum(freq, psd):
 def read_spectrum(path, column=1):
     """Frequency and a density column of an ngspice wrdata file."""
     try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise SpectrumError(f"spectrum: cannot read {path}: {error}") from None
-    if not lines:
-        raise SpectrumError(f"spectrum: {path} is empty")
-    try:
-        rows = np.array([[float(word) for word in line] for line in lines])
-    except ValueError:
-        raise SpectrumError(f"spectrum: {path} holds a line that is not numbers") from None
-    if rows.ndim != 2 or rows.shape[1] <= column:
-        raise SpectrumError(f"spectrum: {path} has no column {column}")
+        rows = read_wrdata(path, columns=column + 1)
+    except MeasureError as error:
+        raise SpectrumError(f"spectrum: {error}") from None
     return check_spectrum(rows[:, 0], rows[:, column])
 
 
