@@ -17,6 +17,8 @@ V_bias      vsup_bias  0          {vdd}
 R_bias      vsup_bias  vdd_bias   1
 V_ramp      vsup_ramp  0          {vdd}
 R_ramp      vsup_ramp  vdd_ramp   1
+V_logic     vsup_logic 0          {vdd}
+R_logic     vsup_logic vdd_logic  1
 
 I_ref       vdd_bias   iref       1u
 
@@ -41,10 +43,10 @@ V_vaz       vaz        0          0.6
 * ------------------------------------------------------------------------------
 
 * reset until 2 us, then a 14 us run
-V_rst       rst_src    0          pulse({vdd} 0 2u 1n 1n 20u 40u 1)
-R_rst       rst_src    rst        500
-V_run       run_src    0          pulse(0 {vdd} 2u 1n 1n 14u 40u)
-R_run       run_src    run        500
+V_rst       rst_src    0          pulse({vdd} 0 2u 100p 100p 20u 40u 1)
+X_rst_buf   rst_src  0  0  vdd_logic  vdd_logic  rst  sky130_fd_sc_hd__buf_2
+V_run       run_src    0          pulse(0 {vdd} 2u 100p 100p 14u 40u)
+X_run_buf   run_src  0  0  vdd_logic  vdd_logic  run  sky130_fd_sc_hd__buf_2
 
 V_trim0     trim0_src  0          {b0*vdd}
 R_trim0     trim0_src  trim0      1k
