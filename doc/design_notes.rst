@@ -44,7 +44,8 @@ whole column was built. The runs were single benches at single corners
        was 22 to 29 counts against the 24-count budget.
      - The first stage runs at 2 uA with a 4/1 input device, the same current
        density as 2/1 at 1 uA, so the auto-zero levels are unchanged. The
-       column budget allows it (7.4 uW at tt against 15 uW).
+       column budget allows it: the power bench of the sign-off run on commit
+       6e68918 gives 7.4 uW at tt on the schematic, against 15 uW.
    * - 4
      - az_loop bench
      - The loop gain taken as the normalised determinant of the two-node
@@ -83,8 +84,9 @@ whole column was built. The runs were single benches at single corners
        overflowed there.
      - A half-size dummy driven just after the reset gate takes up the
        injected charge, and the reset device is 0.84/0.5 to hold its leakage
-       off the floating diffusion. The floating diffusion now rests 13 mV below
-       vdd and holds within 0.3 mV through the cycle at ff_hot.
+       off the floating diffusion. In a rerun of the dark conversion deck at
+       ff_hot (schematic) the floating diffusion rests 13 mV below vdd and
+       holds within 0.3 mV through the cycle.
    * - 10
      - conversion bench
      - The expected code taken from the column step over the transfer missed

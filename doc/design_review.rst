@@ -69,7 +69,8 @@ or run that covers it in this project.
        ramp by 0.54 LSB, and the trim step plus drift exceeded 0.5 % at
        ff_hot.
      - minor
-     - Source resistance above 1 Gohm (about 15 Gohm drawn), the slope budget
+     - Source resistance above 1 Gohm (15 to 19 Gohm on the schematic, from
+       an operating-point sweep of the ramp node run outside CI), the slope budget
        split as 0.3 % trim step and 0.2 % drift, and the ramp load made of
        copies of the column's own capacitors.
      - The ramp_inl and ramp_slope benches at ff_hot, each printing the chosen
