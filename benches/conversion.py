@@ -197,7 +197,7 @@ def analyse(folder, vdd):
     return {
         "code": code, "n_rst": n_rst, "n_sig": n_sig, "overflow": overflow, "early": early,
         "col_step": col_step, "fd_step": fd_step, "gain_step": gain_step, "slope": float(slope), "delay": delay,
-        "windows": (rst_close - rst_open, sig_close - sig_open), "tx": (tx_rise, tx_fall),
+        "tx": (tx_rise, tx_fall),
     }
 
 

@@ -32,8 +32,10 @@ RAMP_COUNTS  = 16 + 24
 
 
 def column(az_high):
+    held_ramp = ("\n* ramp held in reset\n" + benchlib.logic_drive("rst", 1, 1, 1e-9)
+                 + benchlib.logic_drive("run", 0, 0, 1e-9))
     return (benchlib.supplies(["bias", "ramp", "column", "logic"]) + benchlib.shared_blocks(319)
-            + "\n* ramp held in reset\n") + benchlib.logic_drive("rst", 1, 1, 1e-9) + benchlib.logic_drive("run", 0, 0, 1e-9) + f"""
+            + held_ramp) + f"""
 * auto-zero control
 .param az_on={1 if az_high else 0}
 V_az_in   az_in  0  {{az_on*vdd}}

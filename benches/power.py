@@ -8,7 +8,6 @@ cycle, with each block's supply read through its 1 ohm feed. The bias block
 is shared by 320 columns, so its share is added to the column.
 """
 
-
 import benchlib
 import conversion
 from benchlib import measure, spice

@@ -94,9 +94,10 @@ or run that covers it in this project.
        window, and a comparator that is already high as a window opens is
        flagged (``early``).
      - The offset bench prints ``reset_crossing_counts`` for each of 30
-       mismatch samples, and the project's row ``reset_window_margin`` holds
-       the mean less four sigmas above count 0 and the mean plus four sigmas
-       below count 63. column_capture raises ``early`` for both windows,
+       mismatch samples at every corner. The project's row
+       ``reset_window_margin`` holds the mean -/+ 3 sigma within counts 6.83
+       to 56.17, and the row ``offset_sigma_corners`` holds sigma to 2 mV
+       (6.83 counts) at every corner, so four sigmas stay inside the window. column_capture raises ``early`` for both windows,
        checked by the directed test.
    * - S2
      - The planned adc_logic has only data and valid as outputs, so the

@@ -57,9 +57,9 @@ no block is drawn yet. The noise figure is an estimate from .noise spectra.
 | Follower gain over the transfer | 0.75 | 0.878 to 0.909 | 0.894 to 0.908 | 0.903 to 0.912 |
 | Reset crossing, mean -/+ 3 sigma of 30 samples (counts) | 6.83 to 56.17 | 20.7 to 30.2 | 22.2 to 32.4 | 17.8 to 25.3 |
 
-The offset row is judged at tt; its sigma at the other corners comes from the
-same run's mismatch samples of the reset-crossing row. Power is judged at tt
-only. The behavioural model, the logic bench, the logic reset
+The locked offset row is judged at tt, and the project's row
+offset_sigma_corners holds the same limit at every corner from the same
+mismatch samples. Power is judged at tt only. The behavioural model, the logic bench, the logic reset
 test, the logic flow and the counter power are not built yet, and their rows
 stand in signoff/pending.
 
