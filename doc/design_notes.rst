@@ -45,7 +45,7 @@ whole column was built. The runs were single benches at single corners
      - The first stage runs at 2 uA with a 4/1 input device, the same current
        density as 2/1 at 1 uA, so the auto-zero levels are unchanged. The
        column budget allows it: the power bench of the sign-off run on commit
-       6e68918 gives 7.4 uW at tt on the schematic, against 15 uW.
+       3c84863 gives 7.4 uW at tt on the schematic, against 15 uW.
    * - 4
      - az_loop bench
      - The loop gain taken as the normalised determinant of the two-node

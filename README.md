@@ -35,7 +35,7 @@ subtracts the reset conversion from the signal conversion.
 ## 2. Results
 
 The table below gives the figures of `signoff run signoff/adc.toml`, run by
-.ci/run on a clean clone of commit 6e68918 (report in
+.ci/run on a clean clone of commit 3c84863 (report in
 build/signoff/adc/report.json, per-corner logs beside it). Every
 figure comes from the schematic, with junction areas and estimated wire loads;
 no block is drawn yet. The noise figure is an estimate from .noise spectra.
