@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: sim test check pending clean
+.PHONY: sim test check crossings pending clean
 
 # whole column at one corner
 sim:
@@ -27,6 +27,10 @@ check: test
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+# shortest bench of each block at the corner crossings, outside CI
+crossings:
+	$(PYTHON) benches/crossings.py
 
 pending:
 	@echo "== signoff/pending =="

@@ -1,112 +1,196 @@
 # ==============================================================================
 # conversion.py
-# Whole column converting dark and low-light inputs
+# Whole column converting inside the array
 # ==============================================================================
 
-"""The trim search at 27 C and 1.8 V for the corner's process, then one
-transient of the whole column for each input: every analog block on
-transistors, the timing and capture logic in Icarus through d_cosim, kit
-buffers between the logic and the switches.
-"""
-
+import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 
 import benchlib
 from benchlib import measure, spice
 
-# inputs, in expected codes; the last steps the pixel above its reset level
-INPUTS = {"dark": 0, "low": 24, "light": 64, "above": -64}
-
-COUPLING_RATIO = 2.0          # C_C/C_R, two units against one
+ROOT           = Path(__file__).resolve().parent.parent
+COUPLING_RATIO = 2.0                # C_C/C_R, two units against one
+CYCLES         = 2
+MAX_STEP       = 0.5e-9
+PARALLEL       = None               # every run at once
 CLOCK_START    = 5e-9
 START_AT       = 62e-9
-CYCLE_ORIGIN   = 65e-9        # first clock edge after start, count 0
-TRANSFER_COUNT = 212
-TX_DELAY       = 100e-9       # transfer edge after px_tx rises
-STOP           = CYCLE_ORIGIN + 452 * measure.COUNT_S
-NOMINAL_GAIN   = 0.91         # follower, for sizing the bench's step only
-FD_COUPLING    = 0.66         # fd step over tx_step step, bench estimate
+CYCLE_ORIGIN   = 65e-9              # first clock edge after start, count 0
+POWER_UP       = 70e-9
+IMAGE          = "conversion_logic.vvp"
 
-LOGIC_OUT = (["px_rst", "px_tx", "az", "ramp_rst", "ramp_run", "convert_reset",
+# sequence, in counts from the start of a cycle, from the timing generator's own parameters
+TIMING = {name: int(value) for name, value in re.findall(
+    r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", (ROOT / "rtl/timing_generator.sv").read_text())}
+LEAD_IN        = TIMING["LEAD_IN"]
+RESET_OPEN     = (TIMING["PIXEL_RESET"] + TIMING["RAMP_PRERUN"] + TIMING["AZ_SETTLE"]
+                  + TIMING["RAMP_RESET"] + LEAD_IN)
+TRANSFER_COUNT = RESET_OPEN + TIMING["RESET_WINDOW"]
+SIGNAL_OPEN    = TRANSFER_COUNT + TIMING["TRANSFER"] + TIMING["RAMP_RESET"] + LEAD_IN
+SIGNAL_CLOSE   = {0: SIGNAL_OPEN + TIMING["SIGNAL_SHORT"], 1: SIGNAL_OPEN + TIMING["SIGNAL_LONG"]}
+CYCLE_COUNTS   = {window: close + TIMING["END_OF_CYCLE"] for window, close in SIGNAL_CLOSE.items()}
+TX_DELAY       = 10                 # transfer edge after px_tx rises
+TX_RETURN      = 10                 # transfer drive restored inside the next pixel reset
+CODE_READ      = 2                  # counts after the signal window closes
+SETTLE_READ    = 0.5                # counts before a lead-in starts
+QUIET          = (300e-9, 500e-9)   # first pixel reset, every column alike
+
+# Transfer drive per code, for sizing the steps only. Steps are sized on the
+# trimmed slope, so that 900 codes fit the long window where the trim falls short.
+NOMINAL_GAIN   = 0.88
+FD_COUPLING    = 0.69
+
+# runs: (column under test, rest of the row) in codes, and the window
+RUNS = {
+    "dark_flat":        (0,    0,   0),
+    "dark_in_light":    (0,    64,  0),
+    "low_flat":         (24,   24,  0),
+    "low_in_dark":      (24,   0,   0),
+    "light_flat":       (64,   64,  0),
+    "light_in_dark":    (64,   0,   0),
+    "above_reset":      (-64,  -64, 0),
+    "full_flat":        (900,  900, 1),
+    "full_in_dark":     (900,  0,   1),
+}
+# The judged inputs run two back-to-back cycles. The full-range pair and the
+# above-reset case are reported or flag-checked, and one cycle each keeps the
+# bench inside CI's time.
+SINGLE = ("above_reset", "full_flat", "full_in_dark")
+JUDGED = {0: ("dark_flat", "dark_in_light"),
+          24: ("low_flat", "low_in_dark"),
+          64: ("light_flat", "light_in_dark")}
+FULL = ("full_flat", "full_in_dark")
+
+LOGIC_OUT = (["px_rst", "px_tx", "az", "bs", "ramp_rst", "ramp_run", "convert_reset",
               "convert_signal", "done"]
              + [f"code{bit}" for bit in range(10, -1, -1)]
              + ["overflow", "valid", "early"]
              + [f"n_rst{bit}" for bit in range(9, -1, -1)]
              + [f"n_sig{bit}" for bit in range(9, -1, -1)])
-PROBES = ["fd", "col", "ramp_far", "x_cmp.vin", "cmp", "l_az", "l_px_tx",
-          "l_convert_reset", "l_convert_signal"]
-DIGITAL_READ = ([f"l_code{bit}" for bit in range(11)] + ["l_overflow", "l_valid", "l_early"]
-                + [f"l_n_rst{bit}" for bit in range(10)] + [f"l_n_sig{bit}" for bit in range(10)])
+WORDS = {"code": 11, "n_rst": 10, "n_sig": 10}
+FLAGS = ("overflow", "valid", "early")
+# Held high at the operating point with the pixel reset state, so every column
+# starts alike and the sampled bias is not dumped by the first bs edge.
+HELD = ("px_rst", "az", "bs", "ramp_rst")
+
+PROBES = {"cmp": "cmp", "col": "x_dut.col", "fd": "x_dut.fd", "vin": "x_dut.x_cmp.vin",
+          "az": "l_az", "convert_reset": "l_convert_reset", "convert_signal": "l_convert_signal"}
 
 
-def logic_block():
-    outputs = " ".join(f"d_{name}" for name in LOGIC_OUT)
-    analog  = " ".join(f"l_{name}" for name in LOGIC_OUT)
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def count_time(count, cycle=0, window=0):
+    return CYCLE_ORIGIN + (cycle * CYCLE_COUNTS[window] + count) * measure.COUNT_S
+
+
+def stop_time(window, cycles=CYCLES):
+    return count_time(SIGNAL_CLOSE[window] + CODE_READ + 1, cycles - 1, window)
+
+
+def transfer_drive(name, codes, window, cycles, slope):
+    """Transfer drive stepped down in each cycle and restored in the next pixel reset."""
+    fd_step = codes * slope * measure.COUNT_S / COUPLING_RATIO / NOMINAL_GAIN
+    level = -fd_step / FD_COUPLING
+    points = ["0 0"]
+    for cycle in range(cycles):
+        if cycle:
+            back = count_time(TX_RETURN, cycle, window)
+            points += [f"{back:.6g} {level:.6g}", f"{back + 2e-9:.6g} 0"]
+        edge = count_time(TRANSFER_COUNT + TX_DELAY, cycle, window)
+        points += [f"{edge:.6g} 0", f"{edge + 2e-9:.6g} {level:.6g}"]
+    return f"V_{name}  {name}  0  PWL({' '.join(points)})\n"
+
+
+def supplies(column_source="{vdd}"):
+    """The benchlib feeds, with the column feed on a source of its own."""
+    return (benchlib.supplies(["bias", "ramp", "logic"])
+            + f"V_column_supply  supply_column  0  {column_source}\n"
+            + "R_column  supply_column  vdd_column  1\n")
+
+
+def logic_block(window):
+    outputs = [f"d_{name}" for name in LOGIC_OUT]
+    for name in HELD:
+        outputs[LOGIC_OUT.index(name)] = f"d_{name}_logic"
+    held = "".join(f"A_{name}_held  [d_{name}_logic d_power_up] d_{name}  held_gate\n" for name in HELD)
+    level = "{vdd}" if window else "0"
     return f"""
-* logic in Icarus
-V_clk     clk_a     0  PULSE(0 {{vdd}} {CLOCK_START} 100p 100p 4.9n 10n)
+* logic in Icarus; start held high gives back-to-back cycles
+V_clk     clk_a     0  PULSE(0 {{vdd}} {CLOCK_START:.6g} 100p 100p 4.9n 10n)
 V_rst_n   rst_n_a   0  PWL(0 0 40n 0 40.1n {{vdd}})
-V_start   start_a   0  PWL(0 0 {START_AT} 0 {START_AT + 0.1e-9} {{vdd}} {START_AT + 10e-9} {{vdd}} {START_AT + 10.1e-9} 0)
-V_window  window_a  0  0
-X_cmp_buf cmp  0  0  vdd_logic  vdd_logic  cmp_buf  sky130_fd_sc_hd__buf_2
-A_in      [clk_a rst_n_a start_a window_a cmp_buf] [d_clk d_rst_n d_start d_window d_cmp]  in_bridge
+V_start   start_a   0  PWL(0 0 {START_AT:.6g} 0 {START_AT + 0.1e-9:.6g} {{vdd}})
+V_window  window_a  0  {level}
+A_in      [clk_a rst_n_a start_a window_a cmp power_up_a] [d_clk d_rst_n d_start d_window d_cmp d_power_up]  in_bridge
 .model in_bridge adc_bridge (in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=10p fall_delay=10p)
-A_logic   [d_clk d_rst_n d_start d_window d_cmp] [{outputs}]  logic_model
-.model logic_model d_cosim (simulation="ivlng" sim_args=["../conversion_logic.vvp"] delay=300p)
-A_out     [{outputs}] [{analog}]  out_bridge
+A_logic   [d_clk d_rst_n d_start d_window d_cmp] [{" ".join(outputs)}]  logic_model
+.model logic_model d_cosim (simulation="ivlng" sim_args=["../{IMAGE}"] delay=300p)
+A_out     [{" ".join(f"d_{name}" for name in LOGIC_OUT)}] [{" ".join(f"l_{name}" for name in LOGIC_OUT)}]  out_bridge
 .model out_bridge dac_bridge (out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} t_rise=100p t_fall=100p)
 
-* kit buffers to the switches
-X_b_px_rst   l_px_rst    0  0  vdd_logic  vdd_logic  px_rst    sky130_fd_sc_hd__buf_2
-X_b_az       l_az        0  0  vdd_logic  vdd_logic  az        sky130_fd_sc_hd__buf_2
-X_b_ramp_rst l_ramp_rst  0  0  vdd_logic  vdd_logic  rst       sky130_fd_sc_hd__buf_2
-X_b_ramp_run l_ramp_run  0  0  vdd_logic  vdd_logic  run       sky130_fd_sc_hd__buf_2
+* pixel reset state at the operating point
+V_power_up  power_up_a  0  PWL(0 {{vdd}} {POWER_UP:.6g} {{vdd}} {POWER_UP + 0.1e-9:.6g} 0)
+{held}.model held_gate d_or (rise_delay=1p fall_delay=1p)
+
+* row select
+V_sel_in  sel_in  0  {{vdd}}
 """
 
 
-def waveform_control():
-    return f""".save {" ".join(f"v({name})" for name in PROBES + DIGITAL_READ)}
+def logic_reads(window, cycles=CYCLES):
+    """.control lines that print every logic output word a short time after each cycle's code."""
+    lines = []
+    for cycle in range(cycles):
+        at = count_time(SIGNAL_CLOSE[window] + CODE_READ, cycle, window)
+        for name in [bit for bit in LOGIC_OUT if bit.rstrip("0123456789") in WORDS] + list(FLAGS):
+            lines.append(f"meas tran q{cycle}_{name} find v(l_{name}) at={at:.6g}")
+            lines.append(f"echo logic {cycle}_{name} $&q{cycle}_{name}")
+    return "\n".join(lines)
+
+
+def waveform_control(window, cycles=CYCLES, step=None):
+    saves = " ".join(f"v({node})" for node in PROBES.values())
+    digital = " ".join(f"v(l_{name})" for name in LOGIC_OUT
+                       if name.rstrip("0123456789") in WORDS or name in FLAGS)
+    return f""".save {saves} {digital} {benchlib.ARRAY_SAVES}
 .control
-tran 0.2n {STOP:.6g}
-wrdata wave.txt {" ".join(f"v({name})" for name in PROBES)}
-wrdata digital.txt {" ".join(f"v({name})" for name in DIGITAL_READ)}
+tran {step or MAX_STEP:.3g} {stop_time(window, cycles):.6g}
+{benchlib.array_check_tran(*QUIET)}
+wrdata wave.txt {saves}
+{logic_reads(window, cycles)}
 .endc"""
 
 
-def column_deck(env, code, step_codes, control=None):
-    """One conversion cycle with a transfer of step_codes expected codes."""
-    fd_step = step_codes * measure.SLOPE_TARGET * measure.COUNT_S / COUPLING_RATIO / NOMINAL_GAIN
-    tx_step = -fd_step / FD_COUPLING
-    t_tx = CYCLE_ORIGIN + TRANSFER_COUNT * measure.COUNT_S + TX_DELAY
-    return f"""whole column, {env.corner}, {step_codes} codes
+def column_deck(env, code, dut_codes, array_codes, window=0, cycles=CYCLES, control=None,
+                column_source="{vdd}", step=None, slope=measure.SLOPE_TARGET):
+    """The whole column and the array through back-to-back cycles."""
+    controls = {"px_rst": "l_px_rst", "az": "l_az", "bs": "l_bs",
+                "rst": "l_ramp_rst", "run": "l_ramp_run"}
+    return f"""whole column, {env.corner}, column {dut_codes} codes, row {array_codes} codes
 {env.header.read_text()}
 {benchlib.models(env)}
-.include {env.root}/benches/models/pixel_fd.spice
-.include {env.root}/benches/models/column_line.spice
 {benchlib.trim_pins(code)}
-{benchlib.supplies(["bias", "ramp", "column", "logic"])}
-{benchlib.shared_blocks(319)}
-* pixel
-X_fd      fd  px_rst  tx_step  vdd_column  0  pixel_fd
-V_tx      tx_step  0  PWL(0 0 {t_tx:.6g} 0 {t_tx + 2e-9:.6g} {tx_step:.6g})
-V_sel     sel_in  0  {{vdd}}
-X_b_sel   sel_in  0  0  vdd_logic  vdd_logic  sel  sky130_fd_sc_hd__buf_2
-X_sf      fd  sel  col  vdd_column  0  pixel_sf
-X_pb      col  vbn  vbc  0  pixel_bias
-X_line    col  0  column_line
-
-* comparator
-X_cmp     col  ramp_far  az  vbn  vbc  cmp  vdd_column  0  comparator
-{logic_block()}
-{control or waveform_control()}
+{supplies(column_source)}
+{benchlib.shared_blocks()}
+{logic_block(window)}
+{benchlib.control_drivers(inputs=controls)}
+* pixel transfer drive
+{transfer_drive("tx_dut", dut_codes, window, cycles, slope)}{transfer_drive("tx_array", array_codes, window, cycles, slope)}
+{benchlib.array("tx_dut", "tx_array")}
+{control or waveform_control(window, cycles, step)}
 .end
 """
 
 
 def compile_logic(env):
-    target = env.folder / "conversion_logic.vvp"
+    """The Icarus image, under a lower-case name in the run folder."""
+    env.folder.mkdir(parents=True, exist_ok=True)
+    target = env.folder / IMAGE
     sources = ["benches/logic/conversion_logic.sv", "rtl/timing_generator.sv", "rtl/column_capture.sv"]
     result = subprocess.run(["iverilog", "-g2012", "-s", "conversion_logic", "-o", str(target), *sources],
                             cwd=env.root, capture_output=True, text=True)
@@ -114,130 +198,209 @@ def compile_logic(env):
         raise spice.SimulationError("iverilog: " + (result.stderr.strip() or "no output image"))
 
 
+def run_all(decks, folder, parallel=None):
+    """Runs every deck, at most parallel at once; returns the logs by name."""
+    parallel = parallel or PARALLEL or len(decks)
+    waiting = list(decks.items())
+    running, logs, failures = [], {}, []
+    while waiting or running:
+        while waiting and len(running) < parallel:
+            name, deck = waiting.pop(0)
+            running.append((name, spice.start(deck, folder / name, "column")))
+        name, job = running.pop(0)
+        try:
+            logs[name] = spice.finish(job)
+        except spice.SimulationError as error:
+            failures.append(f"{name}: {error}")
+    if failures:
+        raise spice.SimulationError("; ".join(failures))
+    return logs
+
+
 # ------------------------------------------------------------------------------
 # Reading one run
 # ------------------------------------------------------------------------------
 
-def columns(path, names):
-    rows = measure.read_wrdata(path, columns=2 * len(names))
+def waveforms(path):
+    rows = measure.read_wrdata(path, columns=2 * len(PROBES))
     time = rows[:, 0]
-    return time, {name: rows[:, 2 * index + 1] for index, name in enumerate(names)}
+    return time, {name: rows[:, 2 * index + 1] for index, name in enumerate(PROBES)}
 
 
-def edge(time, wave, level, start=0.0, falling=False):
-    if falling:
-        return measure.crossing_time(time, -wave, -level, start)
-    return measure.crossing_time(time, wave, level, start)
+def rising(time, wave, level, start, stop, what):
+    """First rising crossing in [start, stop]; a missing one fails the run."""
+    try:
+        at = measure.crossing_time(time, wave, level, start)
+    except measure.MeasureError:
+        at = None
+    if at is None or at > stop:
+        raise spice.SimulationError(f"{what}: no rising edge between {start:.6g} and {stop:.6g} s")
+    return at
+
+
+def falling(time, wave, level, start, stop, what):
+    return rising(time, -wave, -level, start, stop, what)
 
 
 def level_at(time, wave, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise spice.SimulationError(f"no waveform at {instant:.6g} s")
     return float(np.interp(instant, time, wave))
 
 
-def digital_word(values, prefix, bits, vdd, signed=False):
-    word = sum((1 << bit) for bit in range(bits) if values[f"{prefix}{bit}"][-1] > vdd / 2)
-    if signed and word >= 1 << (bits - 1):
-        word -= 1 << bits
-    return word
+def logic_words(log, cycle, vdd, where):
+    found = spice.values(log, "logic")
+    result = {}
+    for word, bits in WORDS.items():
+        levels = spice.require(found, [f"{cycle}_{word}{bit}" for bit in range(bits)], where)
+        result[word] = sum(1 << bit for bit, level in enumerate(levels) if level > vdd / 2)
+    if result["code"] >= 1 << 10:
+        result["code"] -= 1 << 11
+    for flag in FLAGS:
+        (level,) = spice.require(found, [f"{cycle}_{flag}"], where)
+        if abs(level - vdd / 2) < 0.3 * vdd:
+            raise spice.SimulationError(f"{where}: {flag} reads {level:.3g} V, neither low nor high")
+        result[flag] = int(level > vdd / 2)
+    return result
 
 
-def decision(time, cmp, level, start, stop):
-    """When the comparator decides in a window: its rising edge, else the window's end."""
-    if cmp[np.searchsorted(time, start)] > level:
-        return start
-    try:
-        return min(edge(time, cmp, level, start), stop)
-    except measure.MeasureError:
-        return stop
-
-
-def analyse(folder, vdd):
-    time, wave = columns(folder / "wave.txt", PROBES)
-    _, digital = columns(folder / "digital.txt", DIGITAL_READ)
+def analyse(folder, log, window, vdd, above=False, cycles=CYCLES):
+    """Per cycle: the logic's words, edge times, settled levels and the delay."""
+    time, wave = waveforms(folder / "wave.txt")
     half = vdd / 2
+    lead_in = LEAD_IN * measure.COUNT_S
+    settle = SETTLE_READ * measure.COUNT_S
+    results = []
+    for cycle in range(cycles):
+        where = f"{folder.name}, cycle {cycle}"
+        begin = count_time(0, cycle, window)
+        end = count_time(CYCLE_COUNTS[window], cycle, window)
+        words = logic_words(log, cycle, vdd, where)
+        if not words["valid"]:
+            raise spice.SimulationError(f"{where}: no valid code")
 
-    if digital["l_valid"][-1] < half:
-        raise spice.SimulationError(f"{folder}: no valid code at the end of the cycle")
-    code     = digital_word(digital, "l_code", 11, vdd, signed=True)
-    n_rst    = digital_word(digital, "l_n_rst", 10, vdd)
-    n_sig    = digital_word(digital, "l_n_sig", 10, vdd)
-    overflow = int(digital["l_overflow"][-1] > half)
-    early    = int(digital["l_early"][-1] > half)
+        # windows from the logic's own edges
+        az_fall   = falling(time, wave["az"], half, begin, end, f"{where}, az")
+        rst_open  = rising(time, wave["convert_reset"], half, begin, end, f"{where}, reset window")
+        rst_close = falling(time, wave["convert_reset"], half, rst_open, end, f"{where}, reset window")
+        sig_open  = rising(time, wave["convert_signal"], half, rst_close, end, f"{where}, signal window")
+        sig_close = falling(time, wave["convert_signal"], half, sig_open, end, f"{where}, signal window")
 
-    # windows and the transfer
-    az_fall    = edge(time, wave["l_az"], half, falling=True)
-    rst_open   = edge(time, wave["l_convert_reset"], half)
-    rst_close  = edge(time, wave["l_convert_reset"], half, rst_open, falling=True)
-    sig_open   = edge(time, wave["l_convert_signal"], half)
-    sig_close  = edge(time, wave["l_convert_signal"], half, sig_open, falling=True)
-    tx_rise    = edge(time, wave["l_px_tx"], half)
-    tx_fall    = edge(time, wave["l_px_tx"], half, tx_rise, falling=True)
+        # comparator edges, from the start of each lead-in
+        for start, what in ((rst_open - lead_in, "reset"), (sig_open - lead_in, "signal")):
+            if level_at(time, wave["cmp"], start) > half and not (above and what == "signal"):
+                raise spice.SimulationError(f"{where}: cmp is high as the {what} lead-in starts")
+        rst_edge = rising(time, wave["cmp"], half, rst_open - lead_in, rst_close, f"{where}, reset decision")
+        sig_edge = None
+        if not above:
+            sig_edge = rising(time, wave["cmp"], half, sig_open - lead_in, sig_close, f"{where}, signal decision")
 
-    # pixel step between the two decisions; the floating diffusion leaks, so
-    # the column is read at the instants the comparator decides
-    lead_in = 16 * measure.COUNT_S
-    decide_rst = decision(time, wave["cmp"], half, rst_open - lead_in, rst_close)
-    decide_sig = decision(time, wave["cmp"], half, sig_open - lead_in, sig_close)
-    col_step = level_at(time, wave["col"], decide_sig) - level_at(time, wave["col"], decide_rst)
-    before, after = tx_rise - 5e-9, tx_fall - 5e-9
-    fd_step  = level_at(time, wave["fd"], after) - level_at(time, wave["fd"], before)
-    gain_step = level_at(time, wave["col"], after) - level_at(time, wave["col"], before)
+        # settled column and floating diffusion at the end of each ramp reset
+        rst_read = rst_open - lead_in - settle
+        sig_read = sig_open - lead_in - settle
+        col = (level_at(time, wave["col"], rst_read), level_at(time, wave["col"], sig_read))
+        fd = (level_at(time, wave["fd"], rst_read), level_at(time, wave["fd"], sig_read))
 
-    # trimmed slope in the signal window
-    ramp = wave["ramp_far"]
-    window = (time >= sig_open) & (time <= sig_close)
-    slope, _ = np.polyfit(time[window], ramp[window], 1)
+        # delay: vin back through its auto-zero level to the reset decision
+        vin_az = level_at(time, wave["vin"], az_fall - 20e-9)
+        cross = rising(time, wave["vin"], vin_az, rst_open - lead_in, rst_edge, f"{where}, input crossing")
 
-    # comparator delay: input back at its auto-zero level to the reset decision
-    vin_az = level_at(time, wave["x_cmp.vin"], az_fall - 20e-9)
-    t_cross = edge(time, wave["x_cmp.vin"], vin_az, rst_open - 16 * measure.COUNT_S)
-    t_trip  = edge(time, wave["cmp"], half, rst_open - 16 * measure.COUNT_S)
-    delay = (t_trip - t_cross) / measure.COUNT_S
+        results.append({
+            **words,
+            "col_step": col[0] - col[1],
+            "fd_step": fd[0] - fd[1],
+            "edge_counts": (None if sig_edge is None
+                            else measure.edge_conversion(rst_open, rst_edge, sig_open, sig_edge)),
+            "delay": (rst_edge - cross) / measure.COUNT_S,
+        })
+    return results
 
-    return {
-        "code": code, "n_rst": n_rst, "n_sig": n_sig, "overflow": overflow, "early": early,
-        "col_step": col_step, "fd_step": fd_step, "gain_step": gain_step, "slope": float(slope), "delay": delay,
-        "tx": (tx_rise, tx_fall),
-    }
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def run_inputs(env, code, slope, runs, step=None, parallel=None):
+    """Every run of runs, checked against the array; returns cycle results by name."""
+    cycles = {name: 1 if name in SINGLE else CYCLES for name in runs}
+    decks = {name: column_deck(env, code, dut, row, window, cycles=cycles[name], step=step, slope=slope)
+             for name, (dut, row, window) in runs.items()}
+    logs = run_all(decks, env.folder, parallel)
+    results = {}
+    for name, (dut, _, window) in runs.items():
+        benchlib.check_array(logs[name], name, benchlib.mismatch_on(env))
+        results[name] = analyse(env.folder / name, logs[name], window, env.vdd, above=dut < 0,
+                                cycles=cycles[name])
+    return results
+
+
+def judge(name, cycles, slope):
+    """Code error per cycle against the expected code; fails on overflow."""
+    errors = []
+    for index, cycle in enumerate(cycles):
+        if cycle["overflow"]:
+            raise spice.SimulationError(f"{name}, cycle {index}: a window overflowed "
+                                        f"(n_rst {cycle['n_rst']}, n_sig {cycle['n_sig']})")
+        cycle["expected"] = measure.expected_code(cycle["col_step"], COUPLING_RATIO, slope)
+        errors.append(cycle["code"] - cycle["expected"])
+    return errors
+
+
+def check_delay(cycles, name):
+    for cycle in cycles:
+        if not cycle["delay"] > 0:
+            raise spice.SimulationError(f"{name}: comparator delay of {cycle['delay']:.3g} counts "
+                                        "is not a delay")
+
+
+def report(code, slope, results):
+    spice.print_figure("trim_code", code)
+    spice.print_figure("slope_v_per_ms", slope * 1e-3)
+
+    for name, cycles in results.items():
+        check_delay(cycles, name)
+
+    # dark and low-light inputs
+    for codes, names in JUDGED.items():
+        for name in names:
+            for cycle, error in zip(results[name], judge(name, results[name], slope)):
+                spice.print_figure("code_error_lsb", error)
+                spice.print_figure("code", cycle["code"])
+                spice.print_figure("expected_code", cycle["expected"])
+                spice.print_figure("n_rst", cycle["n_rst"])
+                spice.print_figure("n_sig", cycle["n_sig"])
+                spice.print_figure("early", cycle["early"])
+                spice.print_figure("delay_counts", cycle["delay"])
+                if RUNS[name][0] > 0:
+                    spice.print_figure("pixel_gain", cycle["col_step"] / cycle["fd_step"])
+        flat, contrast = names
+        for plain, against in zip(results[flat], results[contrast]):
+            spice.print_figure("array_shift_lsb", against["edge_counts"] - plain["edge_counts"])
+
+    # full range in the long window
+    for name in FULL:
+        for cycle, error in zip(results[name], judge(name, results[name], slope)):
+            spice.print_figure("full_range_error_lsb", error)
+            spice.print_figure("full_range_code", cycle["code"])
+            spice.print_figure("full_range_expected", cycle["expected"])
+            spice.print_figure("delay_counts", cycle["delay"])
+    flat, contrast = FULL
+    for plain, against in zip(results[flat], results[contrast]):
+        spice.print_figure("full_range_shift_lsb", against["edge_counts"] - plain["edge_counts"])
+
+    # pixel above its reset level
+    for cycle in results["above_reset"]:
+        spice.print_figure("above_reset_code", cycle["code"])
+        spice.print_figure("above_reset_early", cycle["early"])
+        spice.print_figure("delay_counts", cycle["delay"])
 
 
 def main():
     env = spice.Environment()
-    code, _ = benchlib.trim_search(env, env.folder)
+    code, trials = benchlib.trim_search(env, env.folder)
     compile_logic(env)
-
-    runs = {name: spice.start(column_deck(env, code, step), env.folder / name, "column")
-            for name, step in INPUTS.items()}
-    for job in runs.values():
-        spice.finish(job)
-    results = {name: analyse(env.folder / name, env.vdd) for name in INPUTS}
-
-    spice.print_figure("trim_code", code)
-    for name, step in INPUTS.items():
-        result = results[name]
-        tx_rise, tx_fall = result["tx"]
-        t_tx = CYCLE_ORIGIN + TRANSFER_COUNT * measure.COUNT_S + TX_DELAY
-        if not tx_rise < t_tx < tx_fall - 10e-9:
-            raise spice.SimulationError(f"{name}: the transfer edge lies outside px_tx")
-        expected = measure.expected_code(-result["col_step"], COUPLING_RATIO, result["slope"])
-        if name == "above":
-            spice.print_figure("above_reset_code", result["code"])
-            spice.print_figure("above_reset_early", result["early"])
-            spice.print_figure("above_reset_expected", expected)
-            continue
-        if result["overflow"]:
-            raise spice.SimulationError(f"{name}: a window overflowed (n_rst {result['n_rst']}, "
-                                        f"n_sig {result['n_sig']})")
-        spice.print_figure("code_error_lsb", result["code"] - expected)
-        spice.print_figure("code", result["code"])
-        spice.print_figure("expected_code", expected)
-        spice.print_figure("n_rst", result["n_rst"])
-        spice.print_figure("n_sig", result["n_sig"])
-        spice.print_figure("early", result["early"])
-        spice.print_figure("delay_counts", result["delay"])
-        if step:
-            spice.print_figure("pixel_gain", result["gain_step"] / result["fd_step"])
-    spice.print_figure("slope_v_per_ms", results["light"]["slope"] * 1e-3)
+    results = run_inputs(env, code, trials[code], RUNS)
+    report(code, trials[code], results)
 
 
 if __name__ == "__main__":

@@ -24,32 +24,46 @@ SENSE_OHM   = 100e3
 SENSE_LEVEL = 0.2
 MID_HZ      = 10e3
 FIT_FROM_HZ = 2e3
+# Far above the first stage's cut-off the output holds noise that the stage
+# does not amplify, and at ss_cold it bent the closed-loop spectrum off the
+# fitted shape, so the fit stops at 1 GHz, forty times the highest cut-off.
+FIT_TO_HZ   = 1e9
 
 # sequence, in counts from auto-zero opening
-T0_T2_COUNTS = 30 + 16 + 64 + 50 + 30 + 16 + 24
-T1_T2_COUNTS = 64 + 50 + 30 + 16
-RAMP_COUNTS  = 16 + 24
+LEAD_IN      = benchlib.LEAD_IN
+CROSSING     = 35       # reset and dark signal crossings, counts into the window
+T0_T2_COUNTS = 30 + LEAD_IN + 64 + 50 + 30 + LEAD_IN + CROSSING
+T1_T2_COUNTS = 64 + 50 + 30 + LEAD_IN
+RAMP_COUNTS  = LEAD_IN + CROSSING
 
 
-def column(az_high):
-    held_ramp = ("\n* ramp held in reset\n" + benchlib.logic_drive("rst", 1, 1, 1e-9)
-                 + benchlib.logic_drive("run", 0, 0, 1e-9))
-    return (benchlib.supplies(["bias", "ramp", "column", "logic"]) + benchlib.shared_blocks(319)
-            + held_ramp) + f"""
-* auto-zero control
-.param az_on={1 if az_high else 0}
-V_az_in   az_in  0  {{az_on*vdd}}
-X_az_buf  az_in  0  0  vdd_logic  vdd_logic  az  sky130_fd_sc_hd__buf_2
+def column(az_high=True, sequence=None):
+    """The column under test with its floating diffusion as the noise input, in the array.
 
-* pixel, floating diffusion held at its reset level
+    Without a sequence the ramp is held in reset and az set by .param az_on.
+    """
+    if sequence is None:
+        sequence = ("\n* ramp held in reset, auto-zero from az_on\n"
+                    + benchlib.pwl_source("rst", 1, []) + benchlib.pwl_source("run", 0, [])
+                    + f".param az_on={1 if az_high else 0}\n"
+                    + "V_az_in   az_in  0  {az_on*vdd}\n")
+    controls = "".join(benchlib.pwl_source(name, level, []) for name, level in
+                       (("px_rst", 1), ("sel", 1), ("bs", 1)))
+    return (benchlib.supplies(["bias", "ramp", "column", "logic"]) + benchlib.shared_blocks()
+            + sequence) + f"""
+* controls, the array's pixels in reset
+{controls}{benchlib.control_drivers()}
+V_tx_array  tx_array  0  0
+{benchlib.array_copy()}
+* column under test, floating diffusion held at its reset level
+V_meter_dut    vdd_column  vdd_dut        0
+V_meter_dutl   vdd_logic   vdd_dut_logic  0
 V_fd      fd   0  {{vdd}}  ac 1
-V_sel     sel  0  {{vdd}}
-X_sf      fd   sel  col  vdd_column  0  pixel_sf
-X_pb      col  vbn  vbc  0  pixel_bias
-C_line    col  0  300f
-
-* comparator
-X_cmp     col  ramp_far  az  vbn  vbc  out  vdd_column  0  comparator
+X_sf      fd   sel  col  vdd_dut  0  pixel_sf
+X_pb      col  vbn_px  vbc_px  0  pixel_bias
+X_line    col  0  column_line
+X_cmp     col  ramp_far  az  bs  vbn_cmp  vbc_cmp  out  vdd_dut  0  comparator
+X_next    out  cmp  vdd_dut_logic  0  next_stage
 """
 
 
@@ -61,7 +75,9 @@ def spectra_deck(env):
 {benchlib.trim_pins()}
 {column(True)}
 .control
-noise v(x_cmp.vin) V_fd dec 20 1 10G
+op
+{benchlib.array_check_op()}
+noise v(x_cmp.vin) V_fd dec 20 1 10G 1
 setplot previous
 wrdata t0.txt onoise_spectrum
 .endc
@@ -76,28 +92,43 @@ def decision_deck(env):
 {benchlib.models(env)}
 {benchlib.trim_pins()}
 {column(True)}
-* Holds the open input at its auto-zero level in the operating point. Gate
-* and junction leakage at the input is near 1e-11 S, so a 10 Gohm path is
-* needed and the source is corrected until the input sits at the closed-loop
-* level. The resistor is silent and its pole of about 80 Hz lies far below the
-* band that is fitted.
+* Holds the open input at its decision point in the operating point: the
+* first-stage output at the auto-zero level, where the output stage trips.
+* Gate and junction leakage at the input is near 1e-11 S, so a 10 Gohm path
+* is needed, and its source is found by a secant search on the output. The
+* resistor is silent and its pole of about 80 Hz lies far below the band
+* that is fitted.
 .param vin_bias=0.7
 V_vin_bias vin_bias  0  {{vin_bias}}
 R_vin_bias vin_bias  x_cmp.vin  1e10  noisy=0
 .control
 op
+{benchlib.array_check_op()}
 let vin_az = v(x_cmp.vin)
-set vin_az = $&vin_az
-set bias = $&vin_az
-echo value vin_az $vin_az
+echo value vin_az $&vin_az
+set target = "$&vin_az"
 alterparam az_on = 0
-repeat 8
-  alterparam vin_bias = $bias
+set bias_a = "$&vin_az"
+alterparam vin_bias = $bias_a
+reset
+op
+set x_a = "$&v(x_cmp.x)"
+let bias_b = $bias_a - 1e-4
+set bias_b = "$&bias_b"
+repeat 12
+  alterparam vin_bias = $bias_b
   reset
   op
-  let corrected = $bias + $vin_az - v(x_cmp.vin)
-  set bias = $&corrected
+  set x_b = "$&v(x_cmp.x)"
+  let step = ($bias_b - $bias_a) / ($x_b - $x_a + 1e-12)
+  let next = $bias_b + ($target - $x_b) * step
+  set bias_a = $bias_b
+  set x_a = $x_b
+  set bias_b = "$&next"
 end
+alterparam vin_bias = $bias_b
+reset
+op
 let vin_op = v(x_cmp.vin)
 let x_op   = v(x_cmp.x)
 echo value vin_op $&vin_op
@@ -106,9 +137,11 @@ ac dec 20 1 10G
 let gain = mag(v(x_cmp.x) / v(x_cmp.vin))
 let atten = mag(v(x_cmp.vin) / v(col))
 wrdata ac.txt gain atten
-noise v(x_cmp.x) V_fd dec 20 1 10G
+noise v(x_cmp.x) V_fd dec 20 1 10G 1
 setplot previous
 wrdata t2.txt onoise_spectrum
+set filetype=ascii
+write t2_devices.raw
 .endc
 .end
 """
@@ -116,23 +149,20 @@ wrdata t2.txt onoise_spectrum
 
 def trip_deck(env):
     """Auto-zero, ramp reset and one ramp; the first-stage output at the trip."""
-    sequence = (benchlib.logic_drive("az", 1, 0, 800e-9)
-                + "V_rst_in rst_in 0 PWL(0 {vdd} 300n {vdd} 300.1n 0 820n 0 820.1n {vdd} 1120n {vdd} 1120.1n 0)\n"
-                + "X_rst_buf rst_in 0 0 vdd_logic vdd_logic rst sky130_fd_sc_hd__buf_2\n"
-                + "V_run_in run_in 0 PWL(0 0 300n 0 300.1n {vdd} 620n {vdd} 620.1n 0 1120n 0 1120.1n {vdd})\n"
-                + "X_run_buf run_in 0 0 vdd_logic vdd_logic run sky130_fd_sc_hd__buf_2\n")
-    fixture = column(True)
-    start = fixture.index("V_rst_in")
-    end = fixture.index("* pixel")
-    fixture = fixture[:start] + sequence + fixture[end:]
+    sequence = ("\n* auto-zero, ramp reset and one ramp\n"
+                + benchlib.pwl_source("az", 1, [(800e-9, 0)])
+                + benchlib.pwl_source("rst", 1, [(300e-9, 0), (820e-9, 1), (1120e-9, 0)])
+                + benchlib.pwl_source("run", 0, [(300e-9, 1), (620e-9, 0), (1120e-9, 1)]))
+    fixture = column(sequence=sequence)
     return f"""comparator trip, {env.corner}
 {env.header.read_text()}
 {benchlib.models(env)}
 {benchlib.trim_pins()}
 {fixture}
-.save v(x_cmp.x) v(out) v(ramp_far)
+.save v(x_cmp.x) v(out) v(ramp_far) {benchlib.ARRAY_SAVES}
 .control
 tran 1n 2.4u
+{benchlib.array_check_tran(700e-9, 780e-9)}
 meas tran x_rail find v(x_cmp.x) at=1.1u
 meas tran t_trip when v(out) = {env.vdd / 2!r} rise=1 from=1.12u
 meas tran x_trip find v(x_cmp.x) at=t_trip
@@ -152,7 +182,7 @@ def ramp_current_deck(env):
 {benchlib.trim_pins()}
 {benchlib.supplies(["bias", "ramp", "logic"])}
 I_ref     vdd_bias  iref  {benchlib.IREF_A}
-X_bias    iref  vbn  vbc  iramp  vdd_bias  0  bias
+X_bias    iref  vbn_px  vbc_px  vbn_cmp  vbc_cmp  iramp  vdd_bias  0  bias
 X_ramp    iramp  trim0 trim1 trim2 trim3 trim4 trim5  rst  run  ramp  vdd_ramp  0  ramp_generator
 {benchlib.logic_drive("rst", 0, 0, 1e-9)}{benchlib.logic_drive("run", 1, 1, 1e-9)}
 * sense resistor without noise of its own
@@ -180,13 +210,15 @@ def main():
             (("t0", spectra_deck), ("t2", decision_deck), ("trip", trip_deck),
              ("ramp", ramp_current_deck))}
     logs = {name: spice.finish(job) for name, job in jobs.items()}
+    for name in ("t0", "t2", "trip"):
+        benchlib.check_array(logs[name], name, benchlib.mismatch_on(env))
     found = {}
     for log in logs.values():
         found.update(spice.values(log, "value"))
-    x_rail, x_trip, i_ramp, vin_az, vin_op = spice.require(
-        found, ["x_rail", "x_trip", "i_ramp", "vin_az", "vin_op"], "noise")
-    if abs(vin_op - vin_az) > 1e-4:
-        raise spice.SimulationError(f"open input at {vin_op:.4f} V, not at its auto-zero level {vin_az:.4f} V")
+    x_rail, x_trip, i_ramp, vin_az, vin_op, x_op = spice.require(
+        found, ["x_rail", "x_trip", "i_ramp", "vin_az", "vin_op", "x_op"], "noise")
+    if abs(x_op - vin_az) > 2e-3:
+        raise spice.SimulationError(f"first stage at {x_op:.4f} V, not at its decision point {vin_az:.4f} V")
 
     # spectra
     freq0, psd0 = noise.read_spectrum(env.folder / "t0.txt")
@@ -194,7 +226,8 @@ def main():
     ac = measure.read_wrdata(env.folder / "ac.txt", columns=4)
     gain  = at_frequency(ac, 1, MID_HZ)
     atten = at_frequency(ac, 3, MID_HZ)
-    band0, band2 = freq0 >= FIT_FROM_HZ, freq2 >= FIT_FROM_HZ
+    band0 = (freq0 >= FIT_FROM_HZ) & (freq0 <= FIT_TO_HZ)
+    band2 = (freq2 >= FIT_FROM_HZ) & (freq2 <= FIT_TO_HZ)
     fit_t0 = noise.fit_spectrum(freq0[band0], psd0[band0] ** 2)
     fit_t2 = noise.fit_spectrum(freq2[band2], (out2[band2] / gain) ** 2)
 
@@ -211,7 +244,15 @@ def main():
         v_th=x_rail - x_trip, k_ramp=measure.SLOPE_TARGET * atten / 2.0, gain=gain,
         ramp_pixel2=ramp_pixel2)
 
+    # row noise: the bias block's share of the decision spectrum, and the ramp
+    bias_share = noise.shared_fraction(spice.read_ascii_raw(env.folder / "t2_devices.raw"),
+                                       "x_bias", FIT_FROM_HZ)
+    own2 = (result.pixel_uv * 1e-6) ** 2 - ramp_pixel2
+    row_uv = 1e6 * math.sqrt(bias_share * max(own2, 0.0) + ramp_pixel2)
+
     spice.print_figure("pixel_noise_uv", result.pixel_uv)
+    spice.print_figure("row_noise_uv", row_uv)
+    spice.print_figure("bias_share_pct", 100.0 * bias_share)
     spice.print_figure("pixel_noise_no_dcds_uv", result.pixel_no_dcds_uv)
     spice.print_figure("ramp_noise_uv", 1e6 * math.sqrt(ramp_pixel2))
     spice.print_figure("k_bw", result.k_bw)

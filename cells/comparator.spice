@@ -1,90 +1,153 @@
 * ==============================================================================
 * comparator.spice
-* Auto-zeroed band-limited single-ended comparator
+* Auto-zeroed clamped single-ended column comparator
 * ==============================================================================
 
-.subckt comparator col ramp az vbn vbc out vdd vss
+.subckt comparator col ramp az bs vbn vbc out vdd vss
 
 * ------------------------------------------------------------------------------
 * Input network
 * ------------------------------------------------------------------------------
 
-* C_C is two units of C_R so the ratio holds at every MIM corner
-XC_C1     vin   col   sky130_fd_pr__cap_mim_m3_1  w=5.5  l=5.5
-XC_C2     vin   col   sky130_fd_pr__cap_mim_m3_1  w=5.5  l=5.5
-XC_R      vin   ramp  sky130_fd_pr__cap_mim_m3_1  w=5.5  l=5.5
+* C_C is two units of C_R, so the gain of 2 holds at every MIM corner
+XC_C1     vin   col   sky130_fd_pr__cap_mim_m3_1  w=5.5  l=5.5  m=1
+XC_C2     vin   col   sky130_fd_pr__cap_mim_m3_1  w=5.5  l=5.5  m=1
+XC_R      vin   ramp  sky130_fd_pr__cap_mim_m3_1  w=5.5  l=5.5  m=1
 
 * ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
 
-* Input device at 2 uA. W/L 4/1 keeps the current density, and so the
-* auto-zero level, of a 2/1 device at 1 uA, with twice the area for flicker
-* noise and twice the gm for delay.
-XM_in     x     vin   vdd   vdd   sky130_fd_pr__pfet_01v8  w=4     l=1
+* 4/1 at 2 uA, the density of a 2/1 unit at 1 uA, with its area for flicker
+XM_in     x     vin   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4     l=1  m=1
 +         ad=1.16    as=1.16    pd=8.58   ps=8.58
 
-* cascoded load, four sink units of the bias lines
-XM_casc   x     vbc   sink  vss   sky130_fd_pr__nfet_01v8  w=1     l=0.5   m=4
+* four load units on the held bias, 0.5 uA each
+XM_casc   x     vbc_h sink  vss   sky130_fd_pr__nfet_01v8      w=1     l=0.5   m=4  mult=4
 +         ad=0.29    as=0.29    pd=2.58   ps=2.58
-XM_sink   sink  vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=1     l=2     m=4
+XM_sink   sink  vbn_h vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=2     m=4  mult=4
 +         ad=0.29    as=0.29    pd=2.58   ps=2.58
 
-* noise bandwidth limit, 8 fF keeps the delay within 24 counts
-XC_bw     x     vss   sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+* one MIM unit, about 8 fF, sets the noise bandwidth
+XC_bw     x     vss   sky130_fd_pr__cap_mim_m3_1  w=2  l=2  m=1
+
+* ------------------------------------------------------------------------------
+* Held load bias
+* ------------------------------------------------------------------------------
+
+* bs falls before az, so the auto-zero loop takes up the switches' charge.
+* That charge leaves the held nodes a few mV below the lines, and the open
+* switches draw them back slowly (6 to 9 mV over 13.4 us at ff_hot).
+XM_bs_n   vbn   bs    vbn_h vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  m=1
++         ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XM_bs_c   vbc   bs    vbc_h vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  m=1
++         ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+
+* one input MIM unit each
+XC_hold_n vbn_h vss   sky130_fd_pr__cap_mim_m3_1  w=5.5  l=5.5  m=1
+XC_hold_c vbc_h vss   sky130_fd_pr__cap_mim_m3_1  w=5.5  l=5.5  m=1
+
+* ------------------------------------------------------------------------------
+* Clamps on the first-stage output
+* ------------------------------------------------------------------------------
+
+* Reference branch at about 0.125 uA. The 4/2 diode runs at an eighth of the
+* input density, so clamp_ref sits about 0.14 V above the auto-zero level at
+* every corner. The wide low-threshold diode drops it to the upper clamp's gate.
+XM_ref    clamp_ref clamp_ref vdd vdd sky130_fd_pr__pfet_01v8  w=4     l=2  m=1
++         ad=1.16    as=1.16    pd=8.58   ps=8.58
+XM_shift  clamp_gate clamp_gate clamp_ref vdd sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.5  m=1
++         ad=2.32    as=2.32    pd=16.58  ps=16.58
+
+* four sink units in series give a quarter unit
+XM_ref_s1 clamp_gate vbn_h ref_1 vss sky130_fd_pr__nfet_01v8  w=1     l=2  m=1
++         ad=0.29    as=0.29    pd=2.58   ps=2.58
+XM_ref_s2 ref_1  vbn_h ref_2  vss  sky130_fd_pr__nfet_01v8      w=1     l=2  m=1
++         ad=0.29    as=0.29    pd=2.58   ps=2.58
+XM_ref_s3 ref_2  vbn_h ref_3  vss  sky130_fd_pr__nfet_01v8      w=1     l=2  m=1
++         ad=0.29    as=0.29    pd=2.58   ps=2.58
+XM_ref_s4 ref_3  vbn_h vss    vss  sky130_fd_pr__nfet_01v8      w=1     l=2  m=1
++         ad=0.29    as=0.29    pd=2.58   ps=2.58
+
+* Upper clamp, a copy of the shift diode, takes the branch current with x at
+* clamp_ref and a few nA at the auto-zero level. Its source sits at the shift
+* diode's level, so their body effect cancels. A higher knee left x in the
+* clamp's logarithmic region at the crossing and cost 15 counts of delay.
+XM_clamp_up x   clamp_gate vss vdd sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5  m=1
++         ad=2.32    as=2.32    pd=16.58  ps=16.58
+
+* Lower clamp, a low-threshold twin of the load cascode that conducts as x
+* nears the level where the load would leave saturation.
+XM_clamp_dn vdd vbc_h x   vss   sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5  m=1
++         ad=1.16    as=1.16    pd=8.58   ps=8.58
 
 * ------------------------------------------------------------------------------
 * Auto-zero switch
 * ------------------------------------------------------------------------------
 
-* L of 0.5 um for low injection, about 10 kohm on at the auto-zero level
-XM_az     x     az    vin   vss   sky130_fd_pr__nfet_01v8  w=0.84  l=0.5
+* L of 0.5 um for low injection, about 10 kohm at the auto-zero level
+XM_az     x     az    vin   vss   sky130_fd_pr__nfet_01v8      w=0.84  l=0.5  m=1
 +         ad=0.2436  as=0.2436  pd=2.42   ps=2.42
 
-* Half-size dummy on the high-impedance side, switched on just after the
-* switch opens so it takes up the channel charge released into vin.
-XM_dummy  vin   az_n  vin   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.5
+* Half-size dummy on vin, switched on as the switch opens, so it takes up
+* the channel charge released into vin.
+XM_dummy  vin   az_n  vin   vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  m=1
 +         ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
-* local inverter for the dummy, minimum size
-XM_azn_p  az_n  az    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
+* dummy drive, minimum size
+XM_azn_p  az_n  az    vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  m=1
 +         ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-XM_azn_n  az_n  az    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
+XM_azn_n  az_n  az    vss   vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=1
 +         ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
 
-* The trip device runs at the input device's current density, so the trip
-* point follows the auto-zero level across corners. The sink unit bounds the
-* stage current at any level of x.
-XM_trip_p y     x     vdd   vdd   sky130_fd_pr__pfet_01v8  w=1     l=1
+* The trip device runs at the input density under one load unit. At W/L 2/2
+* its gate level matches the input device's within 2 mV at every corner, so
+* the output trips where x passes the auto-zero level and the first stage
+* has its full gain. A 1/1 device tripped 0.05 V above that level, inside
+* the upper clamp's soft region, which spread the reset crossing by 4 counts
+* sigma and left x at the trip after the ramp reset at ff_hot.
+XM_trip   y     x     vdd   vdd   sky130_fd_pr__pfet_01v8      w=2     l=2  m=1
++         ad=0.58    as=0.58    pd=4.58   ps=4.58
+XM_tail_c y     vbc_h tail  vss   sky130_fd_pr__nfet_01v8      w=1     l=0.5  m=1
 +         ad=0.29    as=0.29    pd=2.58   ps=2.58
-XM_trip_n y     x     limit vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
-+         ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-XM_limit  limit vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=1     l=2
+XM_tail_s tail  vbn_h vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=2  m=1
 +         ad=0.29    as=0.29    pd=2.58   ps=2.58
 
-* edge restoring, minimum size with a 2x pull-up at the output
-XM_inv1_p y_n   y     vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
+* Edge restoring. The first inverter is 1 um long, because y slews slowly
+* through its threshold and a minimum one drew a crowbar pulse at every
+* decision. In a dark row all 320 pulses land together, and their drop
+* across the supply feed reached the ramp through every input device's
+* gate (0.3 LSB of ramp INL at ff_hot).
+XM_inv1_p y_n   y     vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=1  m=1
 +         ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-XM_inv1_n y_n   y     vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
+XM_inv1_n y_n   y     vss   vss   sky130_fd_pr__nfet_01v8      w=0.42  l=1  m=1
 +         ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-XM_inv2_p out   y_n   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15
+
+* output inverter, minimum size with a 2x pull-up
+XM_inv2_p out   y_n   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  m=1
 +         ad=0.2436  as=0.2436  pd=2.42   ps=2.42
-XM_inv2_n out   y_n   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
+XM_inv2_n out   y_n   vss   vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=1
 +         ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
 * ------------------------------------------------------------------------------
 * Wire estimates
 * ------------------------------------------------------------------------------
 
-C_w_vin   vin   vss   1f
-C_w_x     x     vss   2f
-C_w_az_n  az_n  vss   0.5f
-C_w_y     y     vss   1f
-C_w_y_n   y_n   vss   0.5f
-C_w_out   out   vss   2f
+C_w_vin   vin        vss  1f
+C_w_x     x          vss  2f
+C_w_sink  sink       vss  1f
+C_w_vbn_h vbn_h      vss  2f
+C_w_vbc_h vbc_h      vss  2f
+C_w_ref   clamp_ref  vss  1f
+C_w_gate  clamp_gate vss  1f
+C_w_az_n  az_n       vss  0.5f
+C_w_y     y          vss  1f
+C_w_y_n   y_n        vss  0.5f
+C_w_tail  tail       vss  0.5f
+C_w_out   out        vss  2f
 
 .ends comparator

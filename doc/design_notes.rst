@@ -10,9 +10,11 @@ Design notes of the ADC column
 1. Failures and fixes
 =====================
 
-Each failure below was met in simulation of the schematic while the first
-whole column was built. The runs were single benches at single corners
-(``signoff sim``) unless the note says otherwise.
+Each failure below was met in simulation of the schematic, numbers 1 to 13
+while the first whole column was built and the rest while the column was put
+into its array. The runs were single benches at single corners (``signoff
+sim``, or the bench's command with the same environment) unless the note
+says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -116,3 +118,167 @@ whole column was built. The runs were single benches at single corners
        conversion as a reset overflow.
      - Decodes are written as OR chains, and the testbench drives rst_n from
        unknown to 0 so that the banks see a real reset edge.
+   * - 14
+     - column array bench
+     - An m = 319 copy of a subcircuit multiplied only the kit devices
+       that carried an m of their own. A MOSFET or MIM written without m,
+       and every device of a kit standard cell, stayed single in the copy,
+       so the array drew a few columns' current and loaded the ramp with
+       one column's C_R.
+     - Every kit device in the cells and bench models carries m (1 where
+       single). The comparator's next stage in the array is a bench model
+       of two inverters with m on each device, and the control buffers sit
+       outside the copy. Each array bench checks that the copy draws 319
+       times the column's current.
+   * - 15
+     - column array bench
+     - The column under test had its own buf_2 on each control and the
+       array a buf_8, so their az edges differed, the switches injected
+       different charge, and the column and the copy left auto-zero in
+       different states (2.2 % apart in current).
+     - One kit buffer drives each control line of all 320 columns, as the
+       timing generator's line driver would.
+   * - 16
+     - trim search
+     - The search timed the ramp from its first rise through 50 mV, which
+       at pixel reset was an 80 mV kick of the array through the ramp
+       reset switch, so the measured slope read 15 % low.
+     - Crossings are taken from the instant the ramp is released.
+   * - 17
+     - bias
+     - The ramp reference sink shared its gate node with the bias lines.
+       The comparators' sample switches disturbed that node at every bs
+       edge, and the ramp current drifted 15 % over the first 2 us of each
+       ramp (12.9 LSB of ramp INL).
+     - The bench current and the ramp reference flow in a 1:1 pair of
+       identical 1024 um2 stacks that no line touches.
+   * - 18
+     - ramp_generator
+     - With the array in place the array's load was 85 % of the ramp's
+       capacitance, and its change at the decisions (2.5 %) and after them
+       (0.8 %) gave 1.84 LSB of ramp INL at tt.
+     - The integrating capacitor is 81 pF and the output mirror six units
+       per trim step (5.7 uA at code 32). INL is 0.33 LSB at tt.
+   * - 19
+     - ramp_inl bench
+     - Trapezoidal integration rang on the ramp node after the array's
+       decisions, one count up and the next down, and read as 0.2 LSB of
+       INL.
+     - The ramp benches integrate with gear.
+   * - 20
+     - ramp_inl bench
+     - With a 10 ns maximum step the INL run at ff_hot left every
+       comparator at its trip through the ramp reset (14 uA a column). A 5
+       ns step gives 4.3 uA and the same INL run as a 2 ns step.
+     - The INL transient uses a 5 ns maximum step.
+   * - 21
+     - comparator
+     - The 1/1 trip device tripped 0.05 V above the auto-zero level,
+       inside the upper clamp's soft region. The reset crossing spread by
+       4.3 counts sigma, and at ff_hot x rested at the trip after the ramp
+       reset, where the restoring inverter drew 20 uA a column.
+     - A 2/2 trip device, whose gate level matches the input device's
+       within 2 mV at every corner, so the stage trips where the first
+       stage has its full gain. A two-unit tail was tried and put the
+       reset crossing at count 52 to 68 with 8 counts sigma.
+   * - 22
+     - timing_generator
+     - With the trip at the auto-zero level the reset crossing fell at
+       count 48 to 53. A 16-count pre-run moved it to count 33 to 38, but
+       at ff_hot two of six mismatch samples then rested at the trip after
+       the ramp reset and one decided before the ramp ran.
+     - The pre-run stays at 32 counts, for a 5 mV step of the input at the
+       ramp reset, and the lead-in is 32 counts, which puts the reset
+       crossing at count 33 to 37.
+   * - 23
+     - comparator
+     - In a dark row all 320 first restoring inverters drew their
+       crossover current together as y slewed through their threshold. The
+       drop across the 1 ohm supply feed reached the ramp through every
+       input device's gate and gave 0.72 LSB of ramp INL at ff_hot. An 81
+       to 129 pF integrating capacitor and a cascode on the input device
+       did not remove it (0.62 and 1.42 LSB).
+     - The first restoring inverter is 1 um long. Ramp INL at ff_hot is
+       0.43 LSB.
+   * - 24
+     - noise bench
+     - The open input held at its closed-loop level left the first stage
+       in its clamp region (open-loop gain 1.5) and gave 1343 uV.
+     - A secant search sets the open input so that x sits at the auto-zero
+       level, where the output stage trips.
+   * - 25
+     - noise bench
+     - At ss_cold the closed-loop spectrum above 1 GHz, which the stage
+       does not shape, pushed the fit error to 0.54.
+     - Both spectra are fitted from 2 kHz to 1 GHz, forty times the
+       highest cut-off.
+   * - 26
+     - ramp_slope bench
+     - ngspice ignores a temperature set by option and reset in a control
+       block, so 0 C and 70 C read the same slope.
+     - One ngspice run for each temperature, with the header's temperature
+       set.
+   * - 27
+     - offset, ramp benches
+     - In a mismatch sample the column under test and the copy are
+       different draws, and their currents differ by a few percent (by
+       tens of picoamperes of logic leakage at ff_hot).
+     - Mismatch samples check the copy to 10 % and 30 nA, which still
+       catches a missing multiplication. Nominal runs keep 1 % and 1 nA.
+   * - 28
+     - trim search
+     - A binary search took eight 16 us transients with the array, too
+       long for 30 samples at two corners in CI.
+     - The slope is linear in the code, so codes 16 and 48 predict the
+       code, and its neighbours are measured until the target lies between
+       two of them (four transients). The choice fails if it is not
+       bracketed.
+   * - 29
+     - bias
+     - The first matched pair for the ramp reference, 16 units of W/L 1/16
+       a side (256 um2) with 1 um2 cascodes, left 0.82 % sigma of slope in
+       30 samples at ss_cold and ff_hot.
+     - 1024 um2 stacks of 32 units of two 1/16 devices in series, under m
+       = 8 cascodes: 0.41 % sigma.
+   * - 30
+     - ramp_generator
+     - The W/L 1/4 mirror units in weak inversion would alone have given
+       about 0.9 % sigma once mult was set, and the integrating MIM
+       carried mf in place of mult, so its mismatch was sampled as one
+       plate.
+     - W/L 1/16 units (gm/Id near 17 /V), and mult equal to m on every
+       device.
+   * - 31
+     - bias
+     - Plain cascoded diodes took 85 to 146 us to charge 320 hold
+       capacitors on the comparator lines at power-up.
+     - Each comparator line is an output follower copying a reference
+       stack, which supplies or sinks exponentially more current when the
+       line is pulled away. The lines settle in 25 to 30 us.
+   * - 32
+     - bias
+     - The vbn_cmp copy sat 3 to 5 mV above its reference with 4/1
+       followers, from drain-induced barrier lowering across their 0.6 V
+       drain difference, and the 1/4 PMOS feed of the vbc_cmp follower
+       dropped into triode at ss_cold.
+     - 8/4 low-threshold followers (within 2 mV) and 2/4 PMOS feed units.
+   * - 33
+     - bias
+     - A cascoded feed to the PMOS mirror would have had a state with no
+       current, because the cascode gate is itself made from the feed.
+     - The feed has no cascode and conducts as soon as the bench current
+       arrives.
+   * - 34
+     - comparator
+     - The first output stage had an NMOS pull-down on x, which stayed off
+       at ss_cold with x at the upper clamp (0.69 V), so out stayed high
+       through the reset window and the code read -160.
+     - The pull-down is one cascoded sink unit on the held bias.
+   * - 35
+     - comparator
+     - With the upper clamp's knee about 0.17 V above the auto-zero level,
+       x was still in the clamp's logarithmic region at the crossing, and
+       the delay was 26.7 to 29 counts.
+     - A 4/2 reference diode at an eighth of the input density and a
+       full-size clamp copy set the knee about 0.12 V above the auto-zero
+       level.

@@ -109,3 +109,160 @@ or run that covers it in this project.
        controls.
      - Not built yet; the rule stands in the pending list under
        ``adc_logic``.
+
+2. Review of the first whole column
+===================================
+
+The first whole column was reviewed after it had landed, by simulations that
+its own benches did not make: the other 319 columns as an m copy of the
+column, mismatch samples of the ramp's slope, a supply step, power-up and the
+corner crossings. Each finding below gives the failing case, its severity,
+what was built for it, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - The comparators' decisions moved the shared bias lines (vbn by 20 mV,
+       vbc by 200 mV), so a flat dark row read 19, -6, 5, 0 and 3 in five
+       cycles at tt, and every second reset conversion overflowed at ff_hot.
+     - serious
+     - The bias block gives the pixel sinks their own decoupled lines
+       (vbn_px, vbc_px) and the comparators theirs (vbn_cmp, vbc_cmp). Each
+       comparator samples its load bias onto two local MIM units while bs is
+       high and holds it through both conversions, and every device that uses
+       the load bias (the output stage's tail too) uses the held copy. The
+       timing generator drives bs, high while idle and falling 16 counts
+       before az. Clamps keep the load in saturation.
+     - The conversion bench with the array, two back-to-back cycles, flat and
+       contrasting rows at every corner, judged by ``conversion`` and the
+       project's row ``array_shift``. The planted fault
+       ``bias_sample_closed`` (sample switches tied on) must fail
+       ``array_shift``.
+   * - R8
+     - An undecided comparator's input device sat in triode, so its input
+       capacitance fell by 50 to 90 fF at the decision and the ramp ran 5 %
+       slower before its row decided than after.
+     - serious
+     - The first-stage output is clamped on both sides, and the trim search
+       and every ramp bench run with the array.
+     - ``ramp_inl`` prints ``slope_change_pct`` between an undecided and a
+       decided array (reported).
+   * - R9
+     - The ramp reference passed through a 2-unit NMOS mirror with 4.6 %
+       sigma of slope, and devices written with m had no mult, so the trim
+       did not cover mismatch.
+     - serious
+     - The bench current and the ramp reference flow in a 1:1 pair of
+       identical 1024 um2 stacks in the bias block. The ramp generator's
+       mirror units are W/L 1/16 with B = 129 trim steps, and every device
+       with m > 1 carries mult.
+     - The project's row ``slope_error_mismatch``: ``ramp_slope`` over 30
+       mismatch samples at ss_cold and ff_hot, a trim search in each, every
+       sample within -/+0.5 % at both supply and both temperature ends; the
+       bench prints the chosen code and the codes left at each end.
+   * - R10
+     - The conversion bench took its expected code from the slope and the
+       column step of the run it judged, so the array's gain error read as
+       -0.7 LSB.
+     - serious
+     - The expected code is the settled pixel-output step read before each
+       ramp starts, times C_C/C_R, over the trim search's slope times 10 ns.
+     - The pytest test of the expected code, in which a slope 5 % off shows
+       as a code error, and the conversion bench.
+   * - R11
+     - A 1 mV step of the column supply between the decisions moved the code
+       by 4.9 LSB, and no figure stated the supply noise the column
+       tolerates.
+     - serious
+     - The array benches feed the array through the same 1 ohm supply as
+       the column, and the supply bench measures the sensitivity.
+     - ``supply`` prints ``supply_lsb_per_mv`` at every corner (reported);
+       the README states it with the tolerated supply noise.
+   * - R12
+     - The bias block's reference made a third of the noise variance, which
+       is row noise, and the noise bench loaded the bias lines with one
+       column.
+     - minor
+     - The noise bench carries the array on the bias lines and splits the
+       bias block's share out of the decision spectrum by device.
+     - ``noise`` prints ``row_noise_uv`` beside ``pixel_noise_uv``.
+   * - R13
+     - Benches measured at conditions the column never sees: the offset bench
+       at trim code 0, az_loop on ideal currents, pixel_gain during the
+       comparator's kick, and no run in the 1024-count window.
+     - minor
+     - The offset bench runs a trim search and converts at the chosen code,
+       az_loop is biased by the bias block in the array, pixel_gain is read
+       where the column has settled, and one input near 900 codes converts
+       in the 1024-count window.
+     - ``offset``, ``az_loop`` and ``conversion`` (``full_range_error_lsb``
+       and ``full_range_shift_lsb``, reported).
+   * - R14
+     - With the array's load the bias lines needed 29 to 42 us after
+       power-up, and no wait was stated.
+     - minor
+     - The comparator lines are driven by follower copies of their
+       reference stacks, and the README states the power-up wait.
+     - ``startup`` prints ``settle_us`` at every corner. The bias has no loop
+       that can rest at zero current, so no row holds it.
+
+3. Review of the revised plan
+=============================
+
+The plan as revised for R7 to R14 was read once more by hand. The table
+below keeps the four findings that changed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A PMOS cascode can't hold the input device's drain away from the trip,
+       so the input capacitance still moved by 7 to 14 fF.
+     - serious
+     - The first-stage output is clamped on both sides: a low-threshold PMOS
+       copy of a shifted reference diode absorbs the excess current above
+       the auto-zero level, and a low-threshold twin of the load cascode
+       supplies it below. The output stage trips where x passes the
+       auto-zero level, below both clamps' knees.
+     - ``ramp_inl`` (``slope_change_pct``) and ``conversion``
+       (``array_shift_lsb``).
+   * - V2
+     - A saturated first stage draws a current that follows its input, and
+       a contrasting row's neighbours carry that change to every column
+       through the 1 ohm feed.
+     - serious
+     - None in the circuit beyond the clamps. The array shares the column's
+       1 ohm feed in every bench.
+     - ``conversion``, with the project's row ``array_shift`` on dark and
+       low-light inputs, and ``full_range_shift_lsb`` reported.
+   * - V3
+     - A decided comparator's input keeps rising and its gate capacitance
+       falls, so the ramp's load keeps changing after the decision and a
+       0.1 % slope budget can't be met by the comparator.
+     - serious
+     - The ramp generator's integrating capacitor is about 81 pF, four fifths
+       of the ramp's load, so the array's share of the load and its change
+       reach the slope at a fifth of their size.
+     - ``ramp_inl`` (``inl_lsb`` under the locked row ``ramp_inl``,
+       ``slope_change_pct`` reported) and ``full_range_shift_lsb``.
+   * - V4
+     - A 6-bit trim closes only for about 1 % sigma of ramp mismatch and
+       0.13 % of drift.
+     - serious
+     - See R9. The trim step is 0.5 to 0.8 % and the range +19 % and -20 %
+       about code 32.
+     - ``ramp_trim`` (locked range rows) and the project's row
+       ``slope_error_mismatch``.

@@ -65,12 +65,12 @@ def crossing_time(time, value, level, start=0.0):
     return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
 
 
-def slope_fit(time, value, low, high):
+def slope_fit(time, value, low, high, start=0.0):
     """Least-squares slope of a rising waveform between two levels, V/s."""
     time, value = _waveform(time, value)
     if not high > low:
         raise MeasureError("slope fit: the upper level must exceed the lower")
-    t_low  = crossing_time(time, value, low)
+    t_low  = crossing_time(time, value, low, start)
     t_high = crossing_time(time, value, high, start=t_low)
     inside = (time >= t_low) & (time <= t_high)
     if np.count_nonzero(inside) < 3:
@@ -112,13 +112,34 @@ def slope_error_pct(slope, target=SLOPE_TARGET):
 # Conversion
 # ------------------------------------------------------------------------------
 
+def _finite(*values):
+    try:
+        return all(math.isfinite(float(value)) for value in values)
+    except (TypeError, ValueError):
+        return False
+
+
 def expected_code(pixel_step, coupling_ratio, slope, count_s=COUNT_S):
-    """Code of a pixel-output step: step * C_C/C_R / (slope * count)."""
+    """Code of a pixel-output step: step * C_C/C_R / (slope * count).
+
+    The step is the settled column level before the reset conversion less the
+    one before the signal conversion, and the slope is the trim search's own,
+    so nothing of the conversion being judged enters the answer.
+    """
+    if not _finite(pixel_step, coupling_ratio, slope, count_s):
+        raise MeasureError("expected code: an input is not a finite number")
     if not (coupling_ratio > 0 and slope > 0 and count_s > 0):
         raise MeasureError("expected code: ratio, slope and count must be positive")
-    if not math.isfinite(pixel_step):
-        raise MeasureError("expected code: the pixel step is not finite")
-    return pixel_step * coupling_ratio / (slope * count_s)
+    return float(pixel_step) * coupling_ratio / (slope * count_s)
+
+
+def edge_conversion(reset_open, reset_edge, signal_open, signal_edge, count_s=COUNT_S):
+    """Digital CDS of the comparator's edge times, in counts, free of quantization."""
+    if not _finite(reset_open, reset_edge, signal_open, signal_edge, count_s) or not count_s > 0:
+        raise MeasureError("edge conversion: an instant is not a finite number")
+    if not signal_open > reset_open:
+        raise MeasureError("edge conversion: the signal window must open after the reset window")
+    return ((signal_edge - signal_open) - (reset_edge - reset_open)) / count_s
 
 
 def worst(values):

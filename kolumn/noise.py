@@ -168,6 +168,44 @@ def sample_noise2(fit, f_sp, k_bw=1.0, b=CDS_CONSTANT):
     return thermal + max(flicker, 0.0)
 
 
+def device_densities(vectors):
+    """Each device's total output density from an ngspice noise plot.
+
+    A device's components (.id, .1overf, _thermal ...) are vectors whose name
+    extends the device's own, and are left out.
+    """
+    names = [name for name in vectors
+             if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"]
+    totals = {}
+    for name in names:
+        if any(other != name and name.startswith((other + ".", other + "_")) for other in names):
+            continue
+        totals[name] = np.asarray(vectors[name], dtype=float)
+    if not totals:
+        raise SpectrumError("noise plot: no device densities")
+    return totals
+
+
+def shared_fraction(vectors, instance, low_hz):
+    """Share of the output noise power above low_hz that comes from one instance's devices."""
+    try:
+        freq  = np.asarray(vectors["frequency"], dtype=float)
+        total = np.asarray(vectors["onoise_spectrum"], dtype=float)
+    except KeyError as error:
+        raise SpectrumError(f"noise plot: no vector {error}") from None
+    freq, total = check_spectrum(freq, total)
+    marker = f".{instance.lower()}."
+    devices = device_densities(vectors)
+    chosen = [density for name, density in devices.items() if marker in name.lower()]
+    if not chosen:
+        raise SpectrumError(f"noise plot: no device of {instance}")
+    band = freq >= low_hz
+    if np.count_nonzero(band) < 2:
+        raise SpectrumError("noise plot: fewer than 2 points in the band")
+    shared = sum(density[band] ** 2 for density in chosen)
+    return float(np.trapezoid(shared, freq[band]) / np.trapezoid(total[band] ** 2, freq[band]))
+
+
 def ramp_noise2(freq, current_psd, capacitance, duration):
     """Variance of the ramp voltage after integrating current noise over duration."""
     freq, current_psd = check_spectrum(freq, current_psd)

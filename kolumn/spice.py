@@ -121,5 +121,47 @@ def require(found, names, where):
     return [found[name] for name in names]
 
 
+def read_ascii_raw(path):
+    """Vectors of an ngspice ASCII raw file (one real plot) by name."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise SimulationError(f"cannot read {path}: {error}") from None
+    header = {}
+    index = 0
+    while index < len(lines) and not lines[index].startswith("Variables:"):
+        key, _, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    try:
+        count  = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path}: no variable or point count") from None
+    if "complex" in header.get("Flags", ""):
+        raise SimulationError(f"{path}: complex plots are not read")
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        words = line.split()
+        if len(words) < 3:
+            raise SimulationError(f"{path}: unparsed variable line: {line.strip()}")
+        names.append(words[1])
+    index += 1 + count
+    if index >= len(lines) or not lines[index].startswith("Values:"):
+        raise SimulationError(f"{path}: no values section")
+    numbers = []
+    for line in lines[index + 1:]:
+        words = line.split()
+        if not words:
+            continue
+        try:
+            numbers.append(float(words[-1]))
+        except ValueError:
+            raise SimulationError(f"{path}: unparsed value line: {line.strip()}") from None
+    if len(names) != count or len(numbers) != count * points:
+        raise SimulationError(f"{path}: {len(numbers)} values for {count} vectors of {points} points")
+    return {name: numbers[offset::count] for offset, name in enumerate(names)}
+
+
 def print_figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)

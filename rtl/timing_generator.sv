@@ -10,8 +10,9 @@ module timing_generator #(
   parameter int RAMP_PRERUN   = 32,
   parameter int AZ_SETTLE     = 20,
   parameter int AZ_RELEASE    = 4,
+  parameter int BS_LEAD       = 16,
   parameter int RAMP_RESET    = 30,
-  parameter int LEAD_IN       = 16,
+  parameter int LEAD_IN       = 32,
   parameter int RESET_WINDOW  = 64,
   parameter int TRANSFER      = 50,
   parameter int SIGNAL_SHORT  = 128,
@@ -25,6 +26,7 @@ module timing_generator #(
   output logic       px_rst,
   output logic       px_tx,
   output logic       az,
+  output logic       bs,
   output logic       ramp_rst,
   output logic       ramp_run,
   output logic [9:0] count_gray,
@@ -125,6 +127,7 @@ module timing_generator #(
       px_rst         <= 1'b0;
       px_tx          <= 1'b0;
       az             <= 1'b0;
+      bs             <= 1'b1;
       ramp_rst       <= 1'b1;
       ramp_run       <= 1'b0;
       count_gray     <= '0;
@@ -153,6 +156,15 @@ module timing_generator #(
       az <= next_phase == PIXEL_RESET_PHASE
             || next_phase == RAMP_PRERUN_PHASE
             || (next_phase == AZ_SETTLE_PHASE && next_index < 10'(AZ_SETTLE - AZ_RELEASE));
+
+      // bs is high while idle and falls BS_LEAD counts before az, so the
+      // auto-zero loop absorbs the sample switches' charge
+      bs <= next_phase == IDLE
+            || next_phase == END_PHASE
+            || next_phase == PIXEL_RESET_PHASE
+            || next_phase == RAMP_PRERUN_PHASE
+            || (next_phase == AZ_SETTLE_PHASE
+                && next_index < 10'(AZ_SETTLE - AZ_RELEASE - BS_LEAD));
 
       convert_reset  <= next_phase == CONVERT_RESET_PHASE;
       convert_signal <= next_phase == CONVERT_SIGNAL_PHASE;

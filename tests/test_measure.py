@@ -70,6 +70,39 @@ def test_expected_code_by_hand():
     assert measure.expected_code(-18.75e-3, 2.0, 58.59375e3) == pytest.approx(-64.0, rel=1e-6)
 
 
+def test_slope_five_percent_low_shows_as_code_error():
+    # a column step worth 64 codes converted on a ramp 5 % slow reads 64/0.95
+    slope = 58.59375e3
+    step = 64 * slope * measure.COUNT_S / 2.0
+    converted = measure.expected_code(step, 2.0, 0.95 * slope)
+    error = converted - measure.expected_code(step, 2.0, slope)
+    assert error == pytest.approx(64 / 0.95 - 64, rel=1e-9)
+    assert error == pytest.approx(3.37, abs=0.01)
+
+
+def test_expected_code_garbled_raises():
+    for step, ratio, slope in ((float("nan"), 2.0, 58.6e3), (18e-3, 2.0, -58.6e3),
+                               (18e-3, 0.0, 58.6e3), ("oops", 2.0, 58.6e3),
+                               (18e-3, 2.0, float("inf")), (None, 2.0, 58.6e3)):
+        with pytest.raises(measure.MeasureError):
+            measure.expected_code(step, ratio, slope)
+
+
+def test_edge_conversion_by_hand():
+    # reset edge 25 counts into its window, signal edge 89 counts into its own
+    counts = measure.edge_conversion(1.48e-6, 1.73e-6, 3.08e-6, 3.97e-6)
+    assert counts == pytest.approx(64.0, rel=1e-9)
+    # an edge in the lead-in, before its window opens, counts negative
+    assert measure.edge_conversion(0.0, -5e-8, 1e-6, 1e-6) == pytest.approx(5.0, rel=1e-9)
+
+
+def test_edge_conversion_garbled_raises():
+    with pytest.raises(measure.MeasureError):
+        measure.edge_conversion(0.0, float("nan"), 1e-6, 1.2e-6)
+    with pytest.raises(measure.MeasureError, match="after the reset window"):
+        measure.edge_conversion(2e-6, 2.2e-6, 1e-6, 1.2e-6)
+
+
 def test_worst_keeps_sign_in_both_orders():
     assert measure.worst([0.5, -1.5, 1.0]) == -1.5
     assert measure.worst([1.0, -1.5, 0.5]) == -1.5
@@ -113,3 +146,17 @@ def test_bit_params():
                                    "trim_bit3": 0, "trim_bit4": 0, "trim_bit5": 1}
     with pytest.raises(trim.TrimError):
         trim.bit_params(64)
+
+
+def test_check_bracketed_in_both_directions():
+    trim.check_bracketed({41: 58525.2, 42: 58800.3}, 41, 58593.75)
+    trim.check_bracketed({41: 58525.2, 42: 58800.3}, 42, 58700.0)
+    with pytest.raises(trim.TrimError, match="not measured"):
+        trim.check_bracketed({41: 58525.2}, 41, 58593.75)
+    with pytest.raises(trim.TrimError, match="same side"):
+        trim.check_bracketed({41: 58525.2, 42: 58550.0}, 41, 58593.75)
+
+
+def test_check_bracketed_end_codes():
+    trim.check_bracketed({63: 50000.0}, 63, 58593.75)
+    trim.check_bracketed({0: 70000.0}, 0, 58593.75)

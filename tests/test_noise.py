@@ -109,3 +109,33 @@ def test_flat_band_without_cutoff_raises():
     freq = np.logspace(1, 5, 50)
     with pytest.raises(noise.SpectrumError):
         noise.fit_spectrum(freq, noise.model_psd(freq, EN2, F_CN, 1e9))
+
+
+# shared part of a noise plot
+def plot_of_two_devices():
+    freq = np.logspace(2, 8, 61)
+    bias = np.full(freq.size, 3e-8)
+    column = np.full(freq.size, 4e-8)
+    return {
+        "frequency": freq,
+        "onoise_spectrum": np.hypot(bias, column),
+        "onoise.m.x_bias.xm_ref.msky130_fd_pr__nfet_01v8": bias,
+        "onoise.m.x_bias.xm_ref.msky130_fd_pr__nfet_01v8.id": bias,
+        "onoise.m.x_cmp.xm_in.msky130_fd_pr__pfet_01v8": column,
+        "onoise.m.x_cmp.xm_in.msky130_fd_pr__pfet_01v8.1overf": 0.5 * column,
+    }
+
+
+def test_shared_fraction_known_split():
+    # 3 and 4 in quadrature: the bias holds 9/25 of the power
+    assert noise.shared_fraction(plot_of_two_devices(), "x_bias", 1e3) == pytest.approx(0.36, rel=1e-6)
+    assert noise.shared_fraction(plot_of_two_devices(), "x_cmp", 1e3) == pytest.approx(0.64, rel=1e-6)
+
+
+def test_shared_fraction_missing_instance_raises():
+    with pytest.raises(noise.SpectrumError, match="no device"):
+        noise.shared_fraction(plot_of_two_devices(), "x_ramp", 1e3)
+    plot = plot_of_two_devices()
+    del plot["onoise_spectrum"]
+    with pytest.raises(noise.SpectrumError):
+        noise.shared_fraction(plot, "x_bias", 1e3)

@@ -15,8 +15,9 @@ module column_capture_tb;
   localparam int  RAMP_PRERUN   = 32;
   localparam int  AZ_SETTLE     = 20;
   localparam int  AZ_RELEASE    = 4;
+  localparam int  BS_LEAD       = 16;
   localparam int  RAMP_RESET    = 30;
-  localparam int  LEAD_IN       = 16;
+  localparam int  LEAD_IN       = 32;
   localparam int  RESET_WINDOW  = 64;
   localparam int  TRANSFER      = 50;
   localparam int  SIGNAL_SHORT  = 128;
@@ -40,7 +41,7 @@ module column_capture_tb;
   logic        start  = 1'b0;
   logic        window = 1'b0;
   logic        cmp    = 1'b0;
-  logic        px_rst, px_tx, az, ramp_rst, ramp_run;
+  logic        px_rst, px_tx, az, bs, ramp_rst, ramp_run;
   logic [9:0]  count_gray;
   logic        convert_reset, convert_signal, done;
   logic [10:0] code;
@@ -54,6 +55,7 @@ module column_capture_tb;
     .px_rst         (px_rst),
     .px_tx          (px_tx),
     .az             (az),
+    .bs             (bs),
     .ramp_rst       (ramp_rst),
     .ramp_run       (ramp_run),
     .count_gray     (count_gray),
@@ -213,11 +215,13 @@ module column_capture_tb;
     int lead_reset    = reset_ramp + RAMP_RESET;
     int signal_ramp   = RESET_CLOSE + TRANSFER;
     int lead_signal   = signal_ramp + RAMP_RESET;
-    logic p_rst, p_tx, a_z, r_rst, r_run, c_rst, c_sig, d_one;
+    int bs_fall       = az_fall - BS_LEAD;
+    logic p_rst, p_tx, a_z, b_s, r_rst, r_run, c_rst, c_sig, d_one;
 
     p_rst = index < PIXEL_RESET;
     p_tx  = index >= RESET_CLOSE && index < signal_ramp;
     a_z   = index < az_fall;
+    b_s   = index < bs_fall || index >= signal_close;
     r_rst = index < prerun_start
             || (index >= reset_ramp && index < lead_reset)
             || (index >= signal_ramp && index < lead_signal)
@@ -240,7 +244,7 @@ module column_capture_tb;
     else
       count = '0;
 
-    outputs = {p_rst, p_tx, a_z, r_rst, r_run, c_rst, c_sig, d_one, 2'b00};
+    outputs = {p_rst, p_tx, a_z, r_rst, r_run, c_rst, c_sig, d_one, b_s, 1'b0};
   endtask
 
   // Compares every output at the middle of every count
@@ -253,11 +257,11 @@ module column_capture_tb;
     for (int index = 0; index < cycle_length; index++) begin
       expected_outputs(index, long_window, expected, expected_count);
       actual = {px_rst, px_tx, az, ramp_rst, ramp_run, convert_reset, convert_signal,
-                done, 2'b00};
+                done, bs, 1'b0};
       if (first_miss < 0 && (actual !== expected || count_gray !== expected_count)) begin
         first_miss    = index;
-        $display("  count %0d: px_rst px_tx az ramp_rst ramp_run convert_reset convert_signal done = %b, expected %b; count_gray %b, expected %b",
-                 index, actual[9:2], expected[9:2], count_gray, expected_count);
+        $display("  count %0d: px_rst px_tx az ramp_rst ramp_run convert_reset convert_signal done bs = %b, expected %b; count_gray %b, expected %b",
+                 index, actual[9:1], expected[9:1], count_gray, expected_count);
       end
       #10;
     end
