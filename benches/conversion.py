@@ -15,7 +15,10 @@ from benchlib import measure, spice
 ROOT           = Path(__file__).resolve().parent.parent
 COUPLING_RATIO = 2.0                # C_C/C_R, two units against one
 CYCLES         = 2
-MAX_STEP       = 0.5e-9
+# The first cycle starts from the operating point rather than from a previous
+# conversion, so it is a warm-up and the judged cycles are the two after it.
+WARM_UP        = 1
+MAX_STEP       = 1e-9
 PARALLEL       = None               # every run at once
 CLOCK_START    = 5e-9
 START_AT       = 62e-9
@@ -264,14 +267,14 @@ def logic_words(log, cycle, vdd, where):
     return result
 
 
-def analyse(folder, log, window, vdd, above=False, cycles=CYCLES):
+def analyse(folder, log, window, vdd, above=False, cycles=CYCLES, first=0):
     """Per cycle: the logic's words, edge times, settled levels and the delay."""
     time, wave = waveforms(folder / "wave.txt")
     half = vdd / 2
     lead_in = LEAD_IN * measure.COUNT_S
     settle = SETTLE_READ * measure.COUNT_S
     results = []
-    for cycle in range(cycles):
+    for cycle in range(first, cycles):
         where = f"{folder.name}, cycle {cycle}"
         begin = count_time(0, cycle, window)
         end = count_time(CYCLE_COUNTS[window], cycle, window)
@@ -322,7 +325,7 @@ def analyse(folder, log, window, vdd, above=False, cycles=CYCLES):
 
 def run_inputs(env, code, slope, runs, step=None, parallel=None):
     """Every run of runs, checked against the array; returns cycle results by name."""
-    cycles = {name: 1 if name in SINGLE else CYCLES for name in runs}
+    cycles = {name: 1 if name in SINGLE else WARM_UP + CYCLES for name in runs}
     decks = {name: column_deck(env, code, dut, row, window, cycles=cycles[name], step=step, slope=slope)
              for name, (dut, row, window) in runs.items()}
     logs = run_all(decks, env.folder, parallel)
@@ -330,7 +333,7 @@ def run_inputs(env, code, slope, runs, step=None, parallel=None):
     for name, (dut, _, window) in runs.items():
         benchlib.check_array(logs[name], name, benchlib.mismatch_on(env))
         results[name] = analyse(env.folder / name, logs[name], window, env.vdd, above=dut < 0,
-                                cycles=cycles[name])
+                                cycles=cycles[name], first=0 if name in SINGLE else WARM_UP)
     return results
 
 
