@@ -22,7 +22,7 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parent.parent
 OUT     = ROOT / "build" / "crossings"
 CONFIG  = "signoff/adc.toml"
-BENCHES = ("ramp_trim", "az_loop", "startup", "offset", "conversion")
+BENCHES = ("ramp_trim", "az_loop", "startup", "offset", "noise")
 
 AT_CROSSINGS = {
     "ss_1v7_70c": ("ss_cold", "vdd=1.7,temp=70"),

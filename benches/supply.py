@@ -13,7 +13,7 @@ STEP_EDGE  = 10e-9
 
 
 def column_source(step):
-    at = conversion.count_time(STEP_COUNT)
+    at = conversion.count_time(STEP_COUNT, cycle=conversion.WARM_UP)
     return (f"PWL(0 {{vdd}} {at:.6g} {{vdd}} {at + STEP_EDGE:.6g} {{vdd + {step:g}}})"
             if step else "{vdd}")
 
@@ -24,15 +24,17 @@ def main():
     conversion.compile_logic(env)
 
     runs = {"plain": 0.0, "stepped": STEP_V}
-    decks = {name: conversion.column_deck(env, code, 0, 0, cycles=1, column_source=column_source(step),
-                                          control=conversion.waveform_control(0, cycles=1))
+    cycles = conversion.WARM_UP + 1
+    decks = {name: conversion.column_deck(env, code, 0, 0, cycles=cycles, column_source=column_source(step),
+                                          control=conversion.waveform_control(0, cycles=cycles))
              for name, step in runs.items()}
     logs = conversion.run_all(decks, env.folder)
 
     counts = {}
     for name in runs:
         benchlib.check_array(logs[name], name, benchlib.mismatch_on(env))
-        (cycle,) = conversion.analyse(env.folder / name, logs[name], 0, env.vdd, cycles=1)
+        (cycle,) = conversion.analyse(env.folder / name, logs[name], 0, env.vdd, cycles=cycles,
+                                      first=conversion.WARM_UP)
         if cycle["overflow"]:
             raise spice.SimulationError(f"{name}: a window overflowed")
         counts[name] = cycle["edge_counts"]

@@ -282,3 +282,16 @@ says otherwise.
      - A 4/2 reference diode at an eighth of the input density and a
        full-size clamp copy set the knee about 0.12 V above the auto-zero
        level.
+   * - 36
+     - conversion and supply benches
+     - In one run of the dark flat image at ff_hot, and in the stepped run
+       of the supply bench at tt in the sign-off run on commit 9ddf046,
+       the logic's first cycle after the operating point gave no valid
+       code, although the timing generator's later outputs in the same
+       cycle were right and a run identical up to the transfer converted.
+       The cause was not found; it followed the analog time steps of the
+       run, not the circuit.
+     - Each judged run starts with a warm-up cycle from the operating
+       point, and the two back-to-back cycles after it are judged; the
+       supply bench steps the supply in the cycle after its warm-up. A run
+       whose judged cycle gives no valid code still fails.

@@ -236,7 +236,7 @@ below keeps the four findings that changed it.
        copy of a shifted reference diode absorbs the excess current above
        the auto-zero level, and a low-threshold twin of the load cascode
        supplies it below. The output stage trips where x passes the
-       auto-zero level, below both clamps' knees.
+       auto-zero level, between the two clamps' knees.
      - ``ramp_inl`` (``slope_change_pct``) and ``conversion``
        (``array_shift_lsb``).
    * - V2
