@@ -25,9 +25,9 @@ CONFIG  = "signoff/adc.toml"
 BENCHES = ("ramp_trim", "az_loop", "startup", "offset", "noise")
 
 AT_CROSSINGS = {
-    "ss_1v7_70c": ("ss_cold", "vdd=1.7,temp=70"),
-    "ff_1v7_70c": ("ff_hot", "vdd=1.7,temp=70"),
-    "ff_1v9_0c":  ("ff_hot", "vdd=1.9,temp=0"),
+    "ss_1v7_70c": ("ss_cold", ("vdd=1.7", "temp=70")),
+    "ff_1v7_70c": ("ff_hot", ("vdd=1.7", "temp=70")),
+    "ff_1v9_0c":  ("ff_hot", ("vdd=1.9", "temp=0")),
 }
 PASSIVE_CROSSINGS = {
     "ss_fast_passives": ("ss_cold", "low"),
@@ -46,8 +46,10 @@ def swap_passives(header, level):
     return text
 
 
-def sim(bench, corner, at=None):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner] + (["--at", at] if at else [])
+def sim(bench, corner, at=()):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    for point in at:
+        command += ["--at", point]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     return result.returncode, result.stdout + result.stderr
 
