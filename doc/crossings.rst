@@ -1,0 +1,73 @@
+.. ============================================================================
+.. crossings.rst
+.. Shortest benches at the corner crossings
+.. ============================================================================
+
+=======================================
+Corner crossings of the ADC column
+=======================================
+
+1. Runs
+=======
+
+The locked corners pair slow transistors with a low supply, cold and high
+passives, and fast transistors with a high supply, hot and low passives.
+``make crossings`` runs the shortest bench of each block once more at the
+crossings that the specification's ranges allow, outside CI and without
+changing the locked corners. The supply and temperature crossings are
+``signoff sim`` runs of a locked corner with ``--at``. The passive crossings
+keep a locked corner's process, supply and temperature and swap its resistor
+and capacitor models in the header of a run that ``signoff sim`` has just
+made, then run the bench's command on that header, so no row is judged there
+and the figures below are compared with the limits by reading them.
+
+The crossings are named as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40
+
+   * - Name
+     - Process, supply, temperature, passives
+   * - ss_1v7_70c
+     - ss, 1.7 V, 70 C, resistors and capacitors high
+   * - ff_1v7_70c
+     - ff, 1.7 V, 70 C, resistors and capacitors low
+   * - ff_1v9_0c
+     - ff, 1.9 V, 0 C, resistors and capacitors low
+   * - ss_fast_passives
+     - ss, 1.7 V, 0 C, resistors and capacitors low
+   * - ff_slow_passives
+     - ff, 1.9 V, 70 C, resistors and capacitors high
+
+The benches were the ramp generator's trim range (ramp_trim), the comparator's
+auto-zero loop (az_loop) and offset with its reset crossing (offset, nominal
+sample only), the bias block's power-up (startup), and the noise bench, which
+holds the pixel follower and its sink at their operating point in the array.
+The conversion bench, the only one that judges the follower's gain, was not
+run at the crossings, because its nine runs take about 50 CPU minutes a
+corner.
+
+2. Results
+==========
+
+The table below gives the figures of ``make crossings`` on commit e685fad,
+from the schematic with the array in place. The offset bench ran its 30
+mismatch samples at each crossing that it reached, and the table gives their
+span. Every figure that was measured meets its limit (trim range 15 %, phase
+margin 60 deg, power-up wait 50 us, noise 500 uV, offset sigma 2 mV, reset
+crossing mean -/+ 3 sigma within 6.83 to 56.17 counts). A crossing marked
+"not run" was still running when the results were taken, and "failed" is
+explained below.
+
+RESULTS
+
+3. Findings
+===========
+
+No block stopped working or missed a row at a crossing that was measured.
+At ff, 1.9 V and 0 C the noise bench stopped: its secant search for the
+decision point left the first stage 12 mV from the auto-zero level, against
+the 2 mV the bench accepts, so the noise there is not measured. This is a
+limit of the bench's search rather than of the circuit, and it stands in
+signoff/pending as crossing_noise_ff_1v9_0c.

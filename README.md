@@ -53,7 +53,7 @@ the 1024-count window. bs falls 16 counts before az.
 ## 2. Results
 
 The table below gives the figures of `signoff run signoff/adc.toml`, run by
-.ci/run on a clean clone of commit COMMIT (report in
+.ci/run on a clean clone of commit 9ddf046 (report in
 build/signoff/adc/report.json, per-corner logs beside it). Every figure comes
 from the schematic with junction areas and estimated wire loads, with the
 column inside its array (the other 319 columns as an m copy sharing the
@@ -80,9 +80,18 @@ noise figures are estimates from .noise spectra.
 | Column power (uW) | 15 | 8.07 | | |
 | Ramp generator power (uW) | 20 | 12.8 | | |
 | Bias block power, shared (uW) | reported | 7.8 | | |
-| Code shift per mV of column supply (LSB/mV) | reported | SUPPLY_TT | SUPPLY_SS | SUPPLY_FF |
+| Code shift per mV of column supply (LSB/mV) | reported | 4.76 | 4.51 | 4.64 |
 | Full-range input (about 880 codes), error (LSB) | reported | 0.55 to 2.72 | 0.00 to 3.16 | 1.32 to 2.64 |
 | Full-range shift, dark row less flat row (LSB) | goal 1 | -0.90 | -1.21 | -0.48 |
+
+The supply bench's run at tt gave no value in that run, because the logic's
+first cycle gave no valid code (design notes, note 36). The bench now steps
+the supply in the cycle after a warm-up cycle, and its tt figure above comes
+from one run of the bench's command on commit e685fad, outside signoff, on a
+netlist of the same cells.
+The fault check of that run failed only because the planted array fault can't
+be judged while the array shift row is open; it now stands in
+signoff/pending.
 
 The array shift misses its limit at ss_cold for a 64-code column in a dark
 row, after four recorded attempts; the row stands in signoff/pending with its
@@ -119,8 +128,12 @@ build/crossings/summary.md; doc/crossings.rst keeps its results.
 
 `signoff` is a tool the project needs; it is installed on the project's
 machines and is not part of this repository. Only a run that ends in
-SIGNOFF PASS is signed off. The current run ends in SIGNOFF OPEN, with every
-open item listed in signoff/pending.
+SIGNOFF PASS is signed off. The run on commit 9ddf046 ended in SIGNOFF FAIL on
+the fault check alone (the array fault can't be judged while the array shift
+row is open); that fault now stands in signoff/pending with every other open
+item, which makes the expected verdict SIGNOFF OPEN. A whole run of the later
+commits was started and stopped unfinished, so that verdict is not yet shown
+by a run.
 
 ## 5. Contents
 
