@@ -16,7 +16,8 @@ ROOT           = Path(__file__).resolve().parent.parent
 COUPLING_RATIO = 2.0                # C_C/C_R, two units against one
 CYCLES         = 2
 # The first cycle starts from the operating point rather than from a previous
-# conversion, so it is a warm-up and the judged cycles are the two after it.
+# conversion, so it is a warm-up in the short window, and the judged cycles
+# are the ones after it.
 WARM_UP        = 1
 MAX_STEP       = 1e-9
 PARALLEL       = None               # every run at once
@@ -60,8 +61,9 @@ RUNS = {
     "full_in_dark":     (900,  0,   1),
 }
 # The judged inputs run two back-to-back cycles. The full-range pair and the
-# above-reset case are reported or flag-checked, and one cycle each keeps the
-# bench inside CI's time.
+# above-reset case are reported or flag-checked, and one cycle each after the
+# warm-up keeps the bench inside CI's time. A full-range warm-up converts a
+# dark row, so that it stays inside the short window.
 SINGLE = ("above_reset", "full_flat", "full_in_dark")
 JUDGED = {0: ("dark_flat", "dark_in_light"),
           24: ("low_flat", "low_in_dark"),
@@ -88,26 +90,42 @@ PROBES = {"cmp": "cmp", "col": "x_dut.col", "fd": "x_dut.fd", "vin": "x_dut.x_cm
 # Deck
 # ------------------------------------------------------------------------------
 
-def count_time(count, cycle=0, window=0):
-    return CYCLE_ORIGIN + (cycle * CYCLE_COUNTS[window] + count) * measure.COUNT_S
+def count_time(count, cycle=0, windows=None):
+    """Time of a count in a cycle; windows gives each cycle's window, short if None."""
+    windows = windows or (0,) * (cycle + 1)
+    before = sum(CYCLE_COUNTS[window] for window in windows[:cycle])
+    return CYCLE_ORIGIN + (before + count) * measure.COUNT_S
 
 
-def stop_time(window, cycles=CYCLES):
-    return count_time(SIGNAL_CLOSE[window] + CODE_READ + 1, cycles - 1, window)
+def stop_time(windows):
+    return count_time(SIGNAL_CLOSE[windows[-1]] + CODE_READ + 1, len(windows) - 1, windows)
 
 
-def transfer_drive(name, codes, window, cycles, slope):
-    """Transfer drive stepped down in each cycle and restored in the next pixel reset."""
-    fd_step = codes * slope * measure.COUNT_S / COUPLING_RATIO / NOMINAL_GAIN
-    level = -fd_step / FD_COUPLING
+def transfer_drive(name, codes, windows, slope):
+    """Transfer drive stepped down in each cycle and restored in the next pixel reset.
+
+    codes gives each cycle's input.
+    """
+    levels = [-(code * slope * measure.COUNT_S / COUPLING_RATIO / NOMINAL_GAIN) / FD_COUPLING
+              for code in codes]
     points = ["0 0"]
-    for cycle in range(cycles):
+    for cycle, level in enumerate(levels):
         if cycle:
-            back = count_time(TX_RETURN, cycle, window)
-            points += [f"{back:.6g} {level:.6g}", f"{back + 2e-9:.6g} 0"]
-        edge = count_time(TRANSFER_COUNT + TX_DELAY, cycle, window)
+            back = count_time(TX_RETURN, cycle, windows)
+            points += [f"{back:.6g} {levels[cycle - 1]:.6g}", f"{back + 2e-9:.6g} 0"]
+        edge = count_time(TRANSFER_COUNT + TX_DELAY, cycle, windows)
         points += [f"{edge:.6g} 0", f"{edge + 2e-9:.6g} {level:.6g}"]
     return f"V_{name}  {name}  0  PWL({' '.join(points)})\n"
+
+
+def window_source(windows):
+    """The window input, set for each cycle while the cycle before it transfers."""
+    points = [f"0 {windows[0]}"]
+    for cycle in range(1, len(windows)):
+        at = count_time(TRANSFER_COUNT, cycle - 1, windows)
+        points += [f"{at:.6g} {windows[cycle - 1]}", f"{at + 1e-9:.6g} {windows[cycle]}"]
+    levels = " ".join(f"{point.split()[0]} {{{point.split()[1]}*vdd}}" for point in points)
+    return f"V_window  window_a  0  PWL({levels})\n"
 
 
 def supplies(column_source="{vdd}"):
@@ -117,19 +135,17 @@ def supplies(column_source="{vdd}"):
             + "R_column  supply_column  vdd_column  1\n")
 
 
-def logic_block(window):
+def logic_block(windows):
     outputs = [f"d_{name}" for name in LOGIC_OUT]
     for name in HELD:
         outputs[LOGIC_OUT.index(name)] = f"d_{name}_logic"
     held = "".join(f"A_{name}_held  [d_{name}_logic d_power_up] d_{name}  held_gate\n" for name in HELD)
-    level = "{vdd}" if window else "0"
     return f"""
 * logic in Icarus; start held high gives back-to-back cycles
 V_clk     clk_a     0  PULSE(0 {{vdd}} {CLOCK_START:.6g} 100p 100p 4.9n 10n)
 V_rst_n   rst_n_a   0  PWL(0 0 40n 0 40.1n {{vdd}})
 V_start   start_a   0  PWL(0 0 {START_AT:.6g} 0 {START_AT + 0.1e-9:.6g} {{vdd}})
-V_window  window_a  0  {level}
-A_in      [clk_a rst_n_a start_a window_a cmp power_up_a] [d_clk d_rst_n d_start d_window d_cmp d_power_up]  in_bridge
+{window_source(windows)}A_in      [clk_a rst_n_a start_a window_a cmp power_up_a] [d_clk d_rst_n d_start d_window d_cmp d_power_up]  in_bridge
 .model in_bridge adc_bridge (in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=10p fall_delay=10p)
 A_logic   [d_clk d_rst_n d_start d_window d_cmp] [{" ".join(outputs)}]  logic_model
 .model logic_model d_cosim (simulation="ivlng" sim_args=["../{IMAGE}"] delay=300p)
@@ -145,47 +161,50 @@ V_sel_in  sel_in  0  {{vdd}}
 """
 
 
-def logic_reads(window, cycles=CYCLES):
+def logic_reads(windows):
     """.control lines that print every logic output word a short time after each cycle's code."""
     lines = []
-    for cycle in range(cycles):
-        at = count_time(SIGNAL_CLOSE[window] + CODE_READ, cycle, window)
+    for cycle, window in enumerate(windows):
+        at = count_time(SIGNAL_CLOSE[window] + CODE_READ, cycle, windows)
         for name in [bit for bit in LOGIC_OUT if bit.rstrip("0123456789") in WORDS] + list(FLAGS):
             lines.append(f"meas tran q{cycle}_{name} find v(l_{name}) at={at:.6g}")
             lines.append(f"echo logic {cycle}_{name} $&q{cycle}_{name}")
     return "\n".join(lines)
 
 
-def waveform_control(window, cycles=CYCLES, step=None):
+def waveform_control(windows, step=None):
     saves = " ".join(f"v({node})" for node in PROBES.values())
     digital = " ".join(f"v(l_{name})" for name in LOGIC_OUT
                        if name.rstrip("0123456789") in WORDS or name in FLAGS)
     return f""".save {saves} {digital} {benchlib.ARRAY_SAVES}
 .control
-tran {step or MAX_STEP:.3g} {stop_time(window, cycles):.6g}
+tran {step or MAX_STEP:.3g} {stop_time(windows):.6g}
 {benchlib.array_check_tran(*QUIET)}
 wrdata wave.txt {saves}
-{logic_reads(window, cycles)}
+{logic_reads(windows)}
 .endc"""
 
 
-def column_deck(env, code, dut_codes, array_codes, window=0, cycles=CYCLES, control=None,
+def column_deck(env, code, dut_codes, array_codes, windows, control=None,
                 column_source="{vdd}", step=None, slope=measure.SLOPE_TARGET):
-    """The whole column and the array through back-to-back cycles."""
+    """The whole column and the array through back-to-back cycles.
+
+    dut_codes and array_codes give each cycle's input, windows each cycle's window.
+    """
     controls = {"px_rst": "l_px_rst", "az": "l_az", "bs": "l_bs",
                 "rst": "l_ramp_rst", "run": "l_ramp_run"}
-    return f"""whole column, {env.corner}, column {dut_codes} codes, row {array_codes} codes
+    return f"""whole column, {env.corner}, column {dut_codes[-1]} codes, row {array_codes[-1]} codes
 {env.header.read_text()}
 {benchlib.models(env)}
 {benchlib.trim_pins(code)}
 {supplies(column_source)}
 {benchlib.shared_blocks()}
-{logic_block(window)}
+{logic_block(windows)}
 {benchlib.control_drivers(inputs=controls)}
 * pixel transfer drive
-{transfer_drive("tx_dut", dut_codes, window, cycles, slope)}{transfer_drive("tx_array", array_codes, window, cycles, slope)}
+{transfer_drive("tx_dut", dut_codes, windows, slope)}{transfer_drive("tx_array", array_codes, windows, slope)}
 {benchlib.array("tx_dut", "tx_array")}
-{control or waveform_control(window, cycles, step)}
+{control or waveform_control(windows, step)}
 .end
 """
 
@@ -267,17 +286,17 @@ def logic_words(log, cycle, vdd, where):
     return result
 
 
-def analyse(folder, log, window, vdd, above=False, cycles=CYCLES, first=0):
-    """Per cycle: the logic's words, edge times, settled levels and the delay."""
+def analyse(folder, log, windows, vdd, above=False, first=0):
+    """Per cycle from first: the logic's words, edge times, settled levels and the delay."""
     time, wave = waveforms(folder / "wave.txt")
     half = vdd / 2
     lead_in = LEAD_IN * measure.COUNT_S
     settle = SETTLE_READ * measure.COUNT_S
     results = []
-    for cycle in range(first, cycles):
+    for cycle in range(first, len(windows)):
         where = f"{folder.name}, cycle {cycle}"
-        begin = count_time(0, cycle, window)
-        end = count_time(CYCLE_COUNTS[window], cycle, window)
+        begin = count_time(0, cycle, windows)
+        end = count_time(CYCLE_COUNTS[windows[cycle]], cycle, windows)
         words = logic_words(log, cycle, vdd, where)
         if not words["valid"]:
             raise spice.SimulationError(f"{where}: no valid code")
@@ -323,17 +342,26 @@ def analyse(folder, log, window, vdd, above=False, cycles=CYCLES, first=0):
 # Bench
 # ------------------------------------------------------------------------------
 
+def sequence(name, dut, row, window):
+    """Each cycle's window and inputs: the warm-up cycles, then the judged ones."""
+    judged = 1 if name in SINGLE else CYCLES
+    windows = (0,) * WARM_UP + (window,) * judged
+    if window:
+        return windows, (0,) * WARM_UP + (dut,) * judged, (0,) * WARM_UP + (row,) * judged
+    return windows, (dut,) * len(windows), (row,) * len(windows)
+
+
 def run_inputs(env, code, slope, runs, step=None, parallel=None):
     """Every run of runs, checked against the array; returns cycle results by name."""
-    cycles = {name: 1 if name in SINGLE else WARM_UP + CYCLES for name in runs}
-    decks = {name: column_deck(env, code, dut, row, window, cycles=cycles[name], step=step, slope=slope)
-             for name, (dut, row, window) in runs.items()}
+    plans = {name: sequence(name, *run) for name, run in runs.items()}
+    decks = {name: column_deck(env, code, dut, row, windows, step=step, slope=slope)
+             for name, (windows, dut, row) in plans.items()}
     logs = run_all(decks, env.folder, parallel)
     results = {}
-    for name, (dut, _, window) in runs.items():
+    for name, (dut, _, _) in runs.items():
         benchlib.check_array(logs[name], name, benchlib.mismatch_on(env))
-        results[name] = analyse(env.folder / name, logs[name], window, env.vdd, above=dut < 0,
-                                cycles=cycles[name], first=0 if name in SINGLE else WARM_UP)
+        results[name] = analyse(env.folder / name, logs[name], plans[name][0], env.vdd, above=dut < 0,
+                                first=WARM_UP)
     return results
 
 

@@ -44,7 +44,7 @@ def main():
     code, _ = benchlib.trim_search(env, env.folder)
     conversion.compile_logic(env)
 
-    deck = conversion.column_deck(env, code, 0, 0, cycles=1, control=power_control())
+    deck = conversion.column_deck(env, code, (0,), (0,), (0,), control=power_control())
     log = spice.run(deck, env.folder / "cycle", "column")
     benchlib.check_array(log, "power", benchlib.mismatch_on(env))
     found = spice.values(log, "power")

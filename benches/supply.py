@@ -24,16 +24,17 @@ def main():
     conversion.compile_logic(env)
 
     runs = {"plain": 0.0, "stepped": STEP_V}
-    cycles = conversion.WARM_UP + 1
-    decks = {name: conversion.column_deck(env, code, 0, 0, cycles=cycles, column_source=column_source(step),
-                                          control=conversion.waveform_control(0, cycles=cycles))
+    windows = (0,) * (conversion.WARM_UP + 1)
+    decks = {name: conversion.column_deck(env, code, (0,) * len(windows), (0,) * len(windows), windows,
+                                          column_source=column_source(step),
+                                          control=conversion.waveform_control(windows))
              for name, step in runs.items()}
     logs = conversion.run_all(decks, env.folder)
 
     counts = {}
     for name in runs:
         benchlib.check_array(logs[name], name, benchlib.mismatch_on(env))
-        (cycle,) = conversion.analyse(env.folder / name, logs[name], 0, env.vdd, cycles=cycles,
+        (cycle,) = conversion.analyse(env.folder / name, logs[name], windows, env.vdd,
                                       first=conversion.WARM_UP)
         if cycle["overflow"]:
             raise spice.SimulationError(f"{name}: a window overflowed")

@@ -295,3 +295,24 @@ says otherwise.
        point, and the two back-to-back cycles after it are judged; the
        supply bench steps the supply in the cycle after its warm-up. A run
        whose judged cycle gives no valid code still fails.
+   * - 37
+     - conversion bench
+     - The sign-off run in CI on commit 42e42f4 failed on the full-range
+       run in a dark row at ff_hot, whose single cycle gave no valid code
+       as in note 36. The full-range and above-reset runs had no warm-up
+       cycle of their own.
+     - Every run starts with a warm-up cycle in the short window. A
+       full-range run's warm-up converts a dark row, and the window input
+       turns long while the warm-up cycle transfers.
+   * - 38
+     - bench runner
+     - The same CI run read 888 uV of noise at tt against 245 uV in every
+       run here. The noise bench starts four ngspice runs in one folder,
+       and each start rewrote the folder's .spiceinit in place, so a run
+       could read it half written and go on without ngbehavior=hsa. Run
+       without it, the decision deck put the auto-zero level at 0.787 V
+       instead of 0.701 V and the open-loop gain at 4.5 instead of 68.
+     - The .spiceinit is written once per folder and swapped in whole.
+       Four runs of the noise bench at tt, with the supply and the
+       temperature moved by 10 uV and 0.01 C, then gave 244.65 to
+       244.71 uV.

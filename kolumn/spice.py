@@ -53,11 +53,26 @@ def header_at(header_text, temp=None, vdd=None):
     return text
 
 
+def write_spiceinit(folder):
+    """The folder's .spiceinit, written once and swapped in whole.
+
+    Runs started together in one folder read it as they start. Rewriting it
+    in place left one of them reading it half written, and that run went on
+    without ngbehavior=hsa and gave another circuit.
+    """
+    path = folder / ".spiceinit"
+    if path.is_file() and path.read_text() == SPICEINIT:
+        return
+    staged = folder / f".spiceinit.{os.getpid()}"
+    staged.write_text(SPICEINIT)
+    os.replace(staged, path)
+
+
 def run(deck_text, folder, name):
     """Write a deck into folder and run ngspice on it in batch mode; returns the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder)
     deck = folder / f"{name}.sp"
     log  = folder / f"{name}.log"
     deck.write_text(deck_text)
@@ -73,7 +88,7 @@ def start(deck_text, folder, name):
     """Like run, but returns the running process; finish() collects it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck_text)
     handle = open(folder / f"{name}.log", "w")
     process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
