@@ -3,13 +3,14 @@
 # Simulation, tests and sign-off of the ADC column
 # ==============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+SIGNOFF    ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: sim test check crossings pending clean
+.PHONY: sim test layout check crossings pending clean
 
 # whole column at one corner
 sim:
@@ -19,8 +20,15 @@ sim:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# drawn comparator, GDS into build/
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/comparator.py $@
+
 # tests, then every configuration signed off whole
-check: test
+check: test layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \

@@ -6,14 +6,22 @@
 """The auto-zero loop of the column under test, in the array and biased by
 the bias block, with the pixel in reset and the ramp held at the level that
 the array's pre-run leaves. Two current injections into the first-stage
-nodes give the loop's return ratio.
+nodes give the loop's return ratio. With --alone the comparator is judged
+by itself: its lines come from a bench model, and the column and the ramp
+from held sources through the bench's line models.
 """
+
+import sys
 
 import benchlib
 from benchlib import measure, spice
 
 # the array holds the pre-run near 22 counts
 HELD_RAMP_V = 22 * measure.SLOPE_TARGET * measure.COUNT_S
+
+# the column level with the pixel in reset, about the same at every corner
+HELD_COLUMN_V = 1.07
+COLUMN_OHM    = 20e3            # follower output resistance at 2 uA
 
 LOOP_CONTROL = """
 
@@ -139,10 +147,47 @@ op
 """
 
 
+def alone_deck(env):
+    controls = "".join(benchlib.pwl_source(name, level, []) for name, level in (("az", 1), ("bs", 1)))
+    return f"""auto-zero loop of the comparator alone, {env.corner}
+{env.header.read_text()}
+{benchlib.models(env)}
+.include {env.root}/benches/models/comparator_lines.spice
+{benchlib.supplies(["column", "logic"])}
+* controls held in auto-zero
+{controls}X_az_buf  az_in  0  0  vdd_logic  vdd_logic  az  sky130_fd_sc_hd__buf_4
+X_bs_buf  bs_in  0  0  vdd_logic  vdd_logic  bs  sky130_fd_sc_hd__buf_4
+X_lines   vbn_cmp  vbc_cmp  vdd_column  0  comparator_lines
+
+* column and ramp held through their line models
+V_col     col_held  0  {HELD_COLUMN_V}
+R_col     col_held  col  {COLUMN_OHM:g}
+X_line    col  0  column_line
+V_held    held  0  {HELD_RAMP_V:.6g}
+R_held    held  ramp  1e9  noisy=0
+X_rline   ramp  ramp_far  0  ramp_line
+
+* comparator and its next stage
+X_dut     col  ramp_far  az  bs  vbn_cmp  vbc_cmp  out  vdd_column  0  comparator
+X_next    out  cmp  vdd_logic  0  next_stage
+
+* test currents into the first-stage nodes
+I_vin     0  x_dut.vin  dc 0  ac 0
+I_x       0  x_dut.x    dc 0  ac 0
+
+.control
+{LOOP_CONTROL.replace("x_dut.x_cmp.", "x_dut.")}
+.endc
+.end
+"""
+
+
 def main():
     env = spice.Environment()
-    log = spice.run(loop_deck(env), env.folder, "az_loop")
-    benchlib.check_array(log, "az_loop", benchlib.mismatch_on(env))
+    alone = "--alone" in sys.argv[1:]
+    log = spice.run((alone_deck if alone else loop_deck)(env), env.folder, "az_loop")
+    if not alone:
+        benchlib.check_array(log, "az_loop", benchlib.mismatch_on(env))
     found = {}
     for line in log.splitlines():
         words = line.replace("=", " ").split()

@@ -48,6 +48,13 @@ SEARCH_STOP = RAMP_START + (SEARCH_HIGH + 0.05) / (0.7 * measure.SLOPE_TARGET)
 # and reads as a few tenths of an LSB of INL, so the ramp benches use gear.
 INTEGRATION = ".options method=gear\n"
 
+# The comparator's input and its held bias are floating nodes, whose Newton
+# error at the default reltol of 1e-3 (0.5 mV at the input, more than an LSB)
+# stays behind as charge. Two conversions that differed only in the rest of
+# the row read 0.45 LSB apart at 1e-4 and 1e-5, and 0.93 LSB apart at 1e-3, so
+# every bench that converts runs at 1e-4.
+PRECISION = ".options reltol=1e-4\n"
+
 # In a mismatch sample the column under test and the copy are two different
 # draws, whose supply currents differ by a few percent, so the check there
 # only guards the multiplication itself.
@@ -61,9 +68,36 @@ ARRAY_MISMATCH_FLOOR_A   = 30e-9    # leakage of the logic inputs at ff_hot
 # Netlist pieces
 # ------------------------------------------------------------------------------
 
+def with_multipliers(text):
+    """The netlist with m=1 on every instance line that has no m.
+
+    Extracted netlists carry no m, and under hsa an m copy of the column
+    left such a comparator's devices single (the copy's reference branch
+    then sat at another level, and the copy drew 1.3 % too little).
+    """
+    lines, out = text.splitlines(), []
+    for index, line in enumerate(lines):
+        out.append(line)
+        if index + 1 < len(lines) and lines[index + 1].startswith("+"):
+            continue
+        start = index
+        while start > 0 and lines[start].startswith("+"):
+            start -= 1
+        logical = " ".join(lines[start:index + 1])
+        if logical[:1] in ("X", "x") and not re.search(r"\sm\s*=", logical):
+            out[-1] = line + " m=1"
+    return "\n".join(out) + "\n"
+
+
 def models(env):
+    """Include lines for the cells, each instance with its own m, and the bench models."""
+    netlist = env.folder / "cells_m.spice"
+    text = with_multipliers(env.netlist.read_text())
+    if not (netlist.is_file() and netlist.read_text() == text):
+        env.folder.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(text)
     bench_models = ("column", "ramp_line", "pixel_fd", "column_line", "next_stage")
-    return (f".include {env.netlist}\n"
+    return (f".include {netlist}\n"
             + "".join(f".include {env.root}/benches/models/{name}.spice\n" for name in bench_models))
 
 

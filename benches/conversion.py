@@ -195,7 +195,7 @@ def column_deck(env, code, dut_codes, array_codes, windows, control=None,
                 "rst": "l_ramp_rst", "run": "l_ramp_run"}
     return f"""whole column, {env.corner}, column {dut_codes[-1]} codes, row {array_codes[-1]} codes
 {env.header.read_text()}
-{benchlib.models(env)}
+{benchlib.PRECISION}{benchlib.models(env)}
 {benchlib.trim_pins(code)}
 {supplies(column_source)}
 {benchlib.shared_blocks()}

@@ -7,9 +7,10 @@
 
 The auto-zero spectrum is taken at the comparator input with the switch
 closed. The decision spectrum is taken at the first-stage output with the
-switch open, where the switch's leakage still holds the input at its
-auto-zero level in the operating point, and is referred to the input by the
-open-loop gain. Both are stationary analyses, so the result is an estimate.
+switch open, and is referred to the input by the open-loop gain at each
+frequency. Both are taken with bs low, as in a conversion, so the load sees
+its held bias and not the lines. Both are stationary analyses, so the result
+is an estimate.
 """
 
 import math
@@ -28,6 +29,11 @@ FIT_FROM_HZ = 2e3
 # does not amplify, and at ss_cold it bent the closed-loop spectrum off the
 # fitted shape, so the fit stops at 1 GHz, forty times the highest cut-off.
 FIT_TO_HZ   = 1e9
+HOLD_H      = 1e15     # about 6e15 ohm at 1 Hz
+DECISION_TOLERANCE = 2e-3
+# The decision spectrum is referred to the input where the open-loop gain is
+# within a factor of ten of its mid-band value.
+GAIN_SPAN   = 10
 
 # sequence, in counts from auto-zero opening
 LEAD_IN      = benchlib.LEAD_IN
@@ -37,7 +43,7 @@ T1_T2_COUNTS = 64 + 50 + 30 + LEAD_IN
 RAMP_COUNTS  = LEAD_IN + CROSSING
 
 
-def column(az_high=True, sequence=None):
+def column(az_high=True, sequence=None, bs_high=True):
     """The column under test with its floating diffusion as the noise input, in the array.
 
     Without a sequence the ramp is held in reset and az set by .param az_on.
@@ -48,7 +54,7 @@ def column(az_high=True, sequence=None):
                     + f".param az_on={1 if az_high else 0}\n"
                     + "V_az_in   az_in  0  {az_on*vdd}\n")
     controls = "".join(benchlib.pwl_source(name, level, []) for name, level in
-                       (("px_rst", 1), ("sel", 1), ("bs", 1)))
+                       (("px_rst", 1), ("sel", 1), ("bs", int(bs_high))))
     return (benchlib.supplies(["bias", "ramp", "column", "logic"]) + benchlib.shared_blocks()
             + sequence) + f"""
 * controls, the array's pixels in reset
@@ -67,16 +73,36 @@ X_next    out  cmp  vdd_dut_logic  0  next_stage
 """
 
 
+def holds(inputs):
+    """Noiseless inductors that hold open nodes at their closed-switch level at DC.
+
+    Each is open in the band: against the smallest node capacitance the loop
+    through it is below 1e-9 at 2 kHz. The copy's holds are its 319 in parallel.
+    """
+    lines = ["* held load bias of every comparator, sampled while bs was high"]
+    if inputs:
+        lines[0] += ", and the open inputs at the auto-zero level"
+    for name, prefix, henry in (("dut", "x_cmp", HOLD_H), ("array", "x_array.x_cmp", HOLD_H / benchlib.COPIES)):
+        for line, held in (("vbn_cmp", "vbn_h"), ("vbc_cmp", "vbc_h")):
+            lines.append(f"L_{held}_{name}  {line}  {prefix}.{held}  {henry:g}")
+        if inputs:
+            lines.append(f"L_vin_{name}  {prefix}.x  {prefix}.vin  {henry:g}")
+    return "\n".join(lines) + "\n"
+
+
 def spectra_deck(env):
     return f"""noise spectra, {env.corner}
 .options sparse
 {env.header.read_text()}
 {benchlib.models(env)}
 {benchlib.trim_pins()}
-{column(True)}
+{column(True, bs_high=False)}
+{holds(inputs=False)}
 .control
 op
 {benchlib.array_check_op()}
+let vin_az = v(x_cmp.vin)
+echo value vin_az $&vin_az
 noise v(x_cmp.vin) V_fd dec 20 1 10G 1
 setplot previous
 wrdata t0.txt onoise_spectrum
@@ -91,48 +117,18 @@ def decision_deck(env):
 {env.header.read_text()}
 {benchlib.models(env)}
 {benchlib.trim_pins()}
-{column(True)}
-* Holds the open input at its decision point in the operating point: the
-* first-stage output at the auto-zero level, where the output stage trips.
-* Gate and junction leakage at the input is near 1e-11 S, so a 10 Gohm path
-* is needed, and its source is found by a secant search on the output. The
-* resistor is silent and its pole of about 80 Hz lies far below the band
-* that is fitted.
-.param vin_bias=0.7
-V_vin_bias vin_bias  0  {{vin_bias}}
-R_vin_bias vin_bias  x_cmp.vin  1e10  noisy=0
+{column(False, bs_high=False)}
+* The decision point of a flat image: every switch open, every first stage
+* at its auto-zero level. Left open, the copy's inputs settled at a rail and
+* drew 72 uA a column.
+{holds(inputs=True)}
 .control
 op
 {benchlib.array_check_op()}
-let vin_az = v(x_cmp.vin)
-echo value vin_az $&vin_az
-set target = "$&vin_az"
-alterparam az_on = 0
-set bias_a = "$&vin_az"
-alterparam vin_bias = $bias_a
-reset
-op
-set x_a = "$&v(x_cmp.x)"
-let bias_b = $bias_a - 1e-4
-set bias_b = "$&bias_b"
-repeat 12
-  alterparam vin_bias = $bias_b
-  reset
-  op
-  set x_b = "$&v(x_cmp.x)"
-  let step = ($bias_b - $bias_a) / ($x_b - $x_a + 1e-12)
-  let next = $bias_b + ($target - $x_b) * step
-  set bias_a = $bias_b
-  set x_a = $x_b
-  set bias_b = "$&next"
-end
-alterparam vin_bias = $bias_b
-reset
-op
-let vin_op = v(x_cmp.vin)
-let x_op   = v(x_cmp.x)
-echo value vin_op $&vin_op
+let x_op       = v(x_cmp.x)
+let x_array_op = v(x_array.x_cmp.x)
 echo value x_op $&x_op
+echo value x_array_op $&x_array_op
 ac dec 20 1 10G
 let gain = mag(v(x_cmp.x) / v(x_cmp.vin))
 let atten = mag(v(x_cmp.vin) / v(col))
@@ -215,10 +211,12 @@ def main():
     found = {}
     for log in logs.values():
         found.update(spice.values(log, "value"))
-    x_rail, x_trip, i_ramp, vin_az, vin_op, x_op = spice.require(
-        found, ["x_rail", "x_trip", "i_ramp", "vin_az", "vin_op", "x_op"], "noise")
-    if abs(x_op - vin_az) > 2e-3:
-        raise spice.SimulationError(f"first stage at {x_op:.4f} V, not at its decision point {vin_az:.4f} V")
+    x_rail, x_trip, i_ramp, vin_az, x_op, x_array_op = spice.require(
+        found, ["x_rail", "x_trip", "i_ramp", "vin_az", "x_op", "x_array_op"], "noise")
+    for what, level in (("column under test", x_op), ("other columns", x_array_op)):
+        if abs(level - vin_az) > DECISION_TOLERANCE:
+            raise spice.SimulationError(f"{what}: first stage at {level:.4f} V, not at its decision "
+                                        f"point {vin_az:.4f} V")
 
     # spectra
     freq0, psd0 = noise.read_spectrum(env.folder / "t0.txt")
@@ -227,9 +225,10 @@ def main():
     gain  = at_frequency(ac, 1, MID_HZ)
     atten = at_frequency(ac, 3, MID_HZ)
     band0 = (freq0 >= FIT_FROM_HZ) & (freq0 <= FIT_TO_HZ)
-    band2 = (freq2 >= FIT_FROM_HZ) & (freq2 <= FIT_TO_HZ)
     fit_t0 = noise.fit_spectrum(freq0[band0], psd0[band0] ** 2)
-    fit_t2 = noise.fit_spectrum(freq2[band2], (out2[band2] / gain) ** 2)
+    gain2 = np.interp(np.log(freq2), np.log(ac[:, 0]), ac[:, 1])
+    fit_t2 = noise.fit_open_loop(freq2, out2 ** 2, gain2, low_hz=FIT_FROM_HZ, mid_hz=MID_HZ,
+                                 span=GAIN_SPAN)
 
     # ramp term: current noise integrated over the ramp's run to the crossing
     freq_r, vn_r = noise.read_spectrum(env.folder / "ramp.txt")
@@ -260,6 +259,9 @@ def main():
     spice.print_figure("open_loop_gain", gain)
     spice.print_figure("f_co_decision_hz", fit_t2.f_co)
     spice.print_figure("f_cn_decision_hz", fit_t2.f_cn)
+    spice.print_figure("en_decision_nv", 1e9 * math.sqrt(fit_t2.en2))
+    spice.print_figure("fit_error_t0", fit_t0.rms_log_error)
+    spice.print_figure("fit_error_t2", fit_t2.rms_log_error)
 
 
 if __name__ == "__main__":

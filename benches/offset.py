@@ -21,7 +21,7 @@ STOP        = WINDOW_OPEN + (WINDOW + 10) * measure.COUNT_S
 def offset_deck(env, code):
     return f"""offset, {env.corner}
 {env.header.read_text()}
-{benchlib.models(env)}
+{benchlib.PRECISION}{benchlib.models(env)}
 {benchlib.ramp_fixture(code=code)}
 .save v(ramp_far) v(cmp) {benchlib.ARRAY_SAVES}
 .control

@@ -117,6 +117,14 @@ XM_tail_c y     vbc_h tail  vss   sky130_fd_pr__nfet_01v8      w=1     l=0.5  m=
 XM_tail_s tail  vbn_h vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=2  m=1
 +         ad=0.29    as=0.29    pd=2.58   ps=2.58
 
+* Keeper. It takes the tail unit from vdd whenever the trip device is off,
+* so a column draws the same supply current before and after its decision.
+* Without it, a row that decided 64 counts ahead of one column lowered the
+* column supply by 0.14 mV through the shared feed, and a 64-code column in
+* a dark row read 0.49 LSB low at ss_cold (0.31 LSB with it).
+XM_keep   vdd   vbn_h tail  vss   sky130_fd_pr__nfet_01v8      w=1     l=0.5  m=1
++         ad=0.29    as=0.29    pd=2.58   ps=2.58
+
 * Edge restoring. The first inverter is 1 um long, because y slews slowly
 * through its threshold and a minimum one drew a crowbar pulse at every
 * decision. In a dark row all 320 pulses land together, and their drop
@@ -132,22 +140,5 @@ XM_inv2_p out   y_n   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  m
 +         ad=0.2436  as=0.2436  pd=2.42   ps=2.42
 XM_inv2_n out   y_n   vss   vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=1
 +         ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-
-C_w_vin   vin        vss  1f
-C_w_x     x          vss  2f
-C_w_sink  sink       vss  1f
-C_w_vbn_h vbn_h      vss  2f
-C_w_vbc_h vbc_h      vss  2f
-C_w_ref   clamp_ref  vss  1f
-C_w_gate  clamp_gate vss  1f
-C_w_az_n  az_n       vss  0.5f
-C_w_y     y          vss  1f
-C_w_y_n   y_n        vss  0.5f
-C_w_tail  tail       vss  0.5f
-C_w_out   out        vss  2f
 
 .ends comparator

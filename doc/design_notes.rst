@@ -316,3 +316,64 @@ says otherwise.
        Four runs of the noise bench at tt, with the supply and the
        temperature moved by 10 uV and 0.01 C, then gave 244.65 to
        244.71 uV.
+   * - 39
+     - noise bench
+     - The decision deck opened every auto-zero switch and held only the
+       column under test at its decision point, so the other columns'
+       inputs floated to a rail. The copy drew 23.1 mA instead of 1.5 mA,
+       the column supply sat 21 mV low, and the decision gain read 68
+       instead of 118 at tt. With every input held at the auto-zero level,
+       the first stage's flicker corner lies near its cut-off, and the
+       three-parameter fit of the output spectrum could not tell them
+       apart (a floor of 8 nV per root hertz with a 6 MHz corner at tt, a
+       log error of 0.75 at ss_cold).
+     - Noiseless inductors hold every input at the auto-zero level and
+       every held bias at its line at DC, and are open in the band, with
+       bs low as in a conversion. The decision spectrum is referred to the
+       input by the gain at each frequency, e_n and f_CN are fitted where
+       the gain is within ten of its mid-band value, and f_CO is the
+       gain's -3 dB point. The fits then read 51 to 58 nV per root hertz
+       at every corner, with log errors of 0.08 to 0.13.
+   * - 40
+     - conversion bench
+     - A 64-code column read 0.93 LSB lower in a dark row than in a flat
+       one at ss_cold, and 0.49 and 0.45 LSB lower in the same runs at a
+       reltol of 1e-4 and 1e-5. The comparator's input and its held bias
+       are floating nodes, and the Newton error allowed at the default
+       reltol of 1e-3 (0.5 mV at the input) stays behind as charge.
+     - Every bench that converts (conversion, supply, power, offset) runs
+       at a reltol of 1e-4, which costs about a tenth more time.
+   * - 41
+     - comparator
+     - At a reltol of 1e-4 a 64-code column in a dark row still read 0.49
+       LSB low at ss_cold. A one-cycle probe of both images showed the
+       column supply 0.14 mV lower once the rest of the row had decided,
+       because a decided output stage draws its tail unit through the trip
+       device and an undecided one draws nothing; 319 columns make that
+       0.16 mA through the 1 ohm feed. A keeper built as a PMOS with its
+       gate on y had overshot to +0.63 LSB.
+     - An NMOS keeper from vdd to the tail node, gated by the held vbn,
+       takes the tail unit whenever the trip device is off, so the stage
+       draws one unit in both states. The probe then read 0.31 LSB low,
+       and the conversion bench -0.37 to -0.22 LSB at ss_cold and -0.17 to
+       +0.17 LSB at ff_hot on the schematic.
+   * - 42
+     - array fixture
+     - On the extracted comparator the array check failed at ss_cold: the
+       copy drew 1.3 % less than 319 columns, and its clamp reference sat
+       at 0.04 V against the column's 0.31 V. An extracted netlist carries
+       no m on its devices. In a small deck an m = 10 copy of a subcircuit
+       holding the extracted comparator drew the current of a single one.
+     - The benches include the netlist with m=1 added to every instance
+       line that has none. The small deck's m = 10 copy then drew ten
+       times the current.
+   * - 43
+     - comparator layout
+     - The first drawn comparator coupled its held bias to the output
+       stage by 1.9 fF in all, 1.1 fF of it from vbc_h to y_n, whose met1
+       tracks ran side by side. Each decision swings y_n across the supply,
+       which kicks vbc_h by about 20 mV.
+     - The channel puts vss between the output tracks and both held
+       tracks, the output risers sit beyond the held tracks' ends, and
+       vbc_h crosses the outputs in met3 over a vss plate. The extraction
+       then gives 0.17 fF in all, none above 0.09 fF.

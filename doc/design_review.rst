@@ -266,3 +266,37 @@ below keeps the four findings that changed it.
        about code 32.
      - ``ramp_trim`` (locked range rows) and the project's row
        ``slope_error_mismatch``.
+
+4. Departures from the plan
+===========================
+
+The benches depart from the plan where a run showed the plan's reading to
+be wrong. The table below gives each departure and the run behind it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - No.
+     - Departure
+     - Reason and run
+   * - D1
+     - The decision spectrum is taken with bs low, every input and held
+       bias on a noiseless inductor, and the bias lines reach the load only
+       through the open sampling switches. It is referred to the input by
+       the open-loop gain at each frequency, and f_CO is that gain's -3 dB
+       point rather than a fitted value.
+     - In a conversion the load sees its held bias, not the lines. With
+       the inputs of the other columns open, the copy sat at a rail and
+       drew 23 mA, and with them held, the flicker corner lies near the
+       cut-off, where the three-parameter fit broke down (note 39 of the
+       Design notes of the ADC column, from runs of the noise bench at
+       every corner on the schematic).
+   * - D2
+     - The output stage draws its tail unit in both states: an NMOS keeper
+       on the held vbn feeds the tail from vdd while the trip device is
+       off.
+     - A current-limited inverter changes its supply current at the
+       decision, and the array's shared feed carried that change into the
+       array shift at ss_cold (note 41 of the Design notes of the ADC
+       column, from conversion runs on the schematic).

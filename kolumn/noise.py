@@ -22,8 +22,9 @@ import numpy as np
 
 from kolumn.measure import MeasureError, read_wrdata
 
-CDS_CONSTANT = 2.5
-MIN_POINTS   = 8
+CDS_CONSTANT  = 2.5
+MIN_POINTS    = 8
+MAX_LOG_ERROR = 0.5
 
 
 class SpectrumError(ValueError):
@@ -115,8 +116,47 @@ def fit_spectrum(freq, psd):
 
     if f_co >= freq[-1]:
         raise SpectrumError("spectrum: no cut-off inside the analysed band")
-    if error > 0.5:
+    check_fit(error)
+    return SpectrumFit(en2, f_cn, f_co, error)
+
+
+def check_fit(error):
+    if error > MAX_LOG_ERROR:
         raise SpectrumError(f"spectrum: fit error {error:.2f} in log density is too large")
+
+
+def cutoff(freq, gain, mid_hz):
+    """Frequency above mid_hz where the gain falls 3 dB below its value there."""
+    freq, gain = check_spectrum(freq, gain)
+    log_freq = np.log(freq)
+    level = float(np.interp(math.log(mid_hz), log_freq, gain)) / math.sqrt(2.0)
+    above = np.nonzero((freq > mid_hz) & (gain < level))[0]
+    if above.size == 0 or above[0] == 0:
+        raise SpectrumError("gain: no cut-off inside the analysed band")
+    i = above[0]
+    share = (gain[i - 1] - level) / (gain[i - 1] - gain[i])
+    return float(math.exp(log_freq[i - 1] + share * (log_freq[i] - log_freq[i - 1])))
+
+
+def fit_open_loop(freq, out_psd, gain, *, low_hz, mid_hz, span):
+    """Fit of an open-loop output spectrum, with the stage's own cut-off.
+
+    The output density is referred to the input by the gain at each
+    frequency, and e_n^2 and f_CN are fitted where the gain is within span of
+    its mid-band value. f_CO is the gain's -3 dB point. Where the flicker
+    corner lies near the cut-off, a three-parameter fit of the output density
+    cannot tell them apart.
+    """
+    freq, out_psd = check_spectrum(freq, out_psd)
+    gain = np.asarray(gain, dtype=float)
+    f_co = cutoff(freq, gain, mid_hz)
+    floor = float(np.interp(math.log(mid_hz), np.log(freq), gain)) / span
+    start = int(np.searchsorted(freq, low_hz))
+    band = np.zeros(freq.size, dtype=bool)
+    band[start:] = np.cumprod(gain[start:] >= floor).astype(bool)
+    freq_in, psd_in = check_spectrum(freq[band], out_psd[band] / gain[band] ** 2)
+    en2, f_cn, error = _fit_at_cutoff(freq_in, psd_in, math.inf)
+    check_fit(error)
     return SpectrumFit(en2, f_cn, f_co, error)
 
 

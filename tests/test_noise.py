@@ -35,6 +35,34 @@ def test_fit_follows_a_doubled_floor():
     assert fit.f_cn == pytest.approx(F_CN, rel=0.02)
 
 
+# open-loop stage: single pole, flicker corner at its cut-off
+def single_pole_stage(gain_dc=120.0, pole=F_CN):
+    freq = np.logspace(0, 10, 201)
+    gain = gain_dc / np.sqrt(1.0 + (freq / pole) ** 2)
+    out_psd = noise.model_psd(freq, EN2, F_CN, 1e15) * gain ** 2
+    return freq, out_psd, gain
+
+
+def test_cutoff_of_a_single_pole():
+    freq, _, gain = single_pole_stage(pole=300e3)
+    assert noise.cutoff(freq, gain, 10e3) == pytest.approx(300e3, rel=0.02)
+
+
+def test_open_loop_fit_recovers_floor_corner_and_cutoff():
+    freq, out_psd, gain = single_pole_stage()
+    fit = noise.fit_open_loop(freq, out_psd, gain, low_hz=2e3, mid_hz=1e3, span=10)
+    assert fit.en2  == pytest.approx(EN2,  rel=0.02)
+    assert fit.f_cn == pytest.approx(F_CN, rel=0.02)
+    assert fit.f_co == pytest.approx(F_CN, rel=0.02)
+
+
+def test_open_loop_fit_needs_a_cutoff():
+    freq, out_psd, _ = single_pole_stage()
+    flat = np.full(freq.size, 120.0)
+    with pytest.raises(noise.SpectrumError):
+        noise.fit_open_loop(freq, out_psd, flat, low_hz=2e3, mid_hz=1e3, span=10)
+
+
 def test_sample_noise_by_hand():
     fit = noise.SpectrumFit(EN2, F_CN, F_CO, 0.0)
     f_sp = 500.0e3

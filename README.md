@@ -114,17 +114,37 @@ about 4.5 LSB per mV. To keep that share of the code noise under 0.5 LSB rms,
 the column supply's noise between the decisions (about 2 us apart) must stay
 below about 0.1 mV rms.
 
-## 3. Commands
+## 3. Layout
+
+The comparator is drawn by layout/comparator.py with klayout.db alone, as a
+column strip 20.61 um wide (the column pitch) and 74.20 um tall, 1529.3 um2.
+col and ramp enter at the bottom edge and out leaves at the top edge on
+metal 2, and vdd, vss, vbn, vbc, az and bs run across the strip on metal 3,
+so that columns abut. From the bottom up the strip holds the bias sampling
+switches, the two hold capacitors, the input array, the first stage with the
+auto-zero switch, the PMOS rows and the load with the output stage. C_C and
+C_R are three MIM units in the middle column of a 3 by 5 array (C_C, C_R,
+C_C), inside a ring of twelve dummy units tied to vss. The input device has
+a shorted dummy gate at each end, and the auto-zero switch and its half-size
+dummy sit side by side on vin. A vss track and a vss plate keep the held
+bias nodes 0.17 fF in all from y, y_n and out. The GDS is built into
+build/layout/ by `make layout` and never committed. The picture below
+(doc/plots/comparator_layout.png, drawn from the GDS by layout/plot.py)
+shows the strip with its bottom edge down.
+
+![Comparator layout](doc/plots/comparator_layout.png)
+
+## 4. Commands
 
 `make sim` runs the whole column in its array at the typical corner (the
-conversion bench) and prints its codes. `make check` is the test command: it
+conversion bench) and prints its codes. `make layout` draws the comparator. `make check` is the test command: it
 runs the Python and Icarus tests, then `signoff run` whole on each
 configuration in signoff/, and prints signoff/pending. `.ci/run` installs what
 the project uses and runs `make check`. `make crossings` runs the shortest
 bench of each block at the corner crossings outside CI and writes
 build/crossings/summary.md; doc/crossings.rst keeps its results.
 
-## 4. Sign-off
+## 5. Sign-off
 
 `signoff` is a tool the project needs; it is installed on the project's
 machines and is not part of this repository. Only a run that ends in
@@ -135,19 +155,20 @@ item, which makes the expected verdict SIGNOFF OPEN. A whole run of the later
 commits was started and stopped unfinished, so that verdict is not yet shown
 by a run.
 
-## 5. Contents
+## 6. Contents
 
 The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a block: pixel_sf, pixel_bias, comparator, ramp_generator, bias |
+| layout/ | The comparator's layout script and the script that draws its picture |
 | rtl/ | timing_generator and column_capture, synthesisable SystemVerilog |
-| benches/ | Python command benches, the array fixture (benchlib.py), bench models (one column of the array, floating diffusion, column line, ramp line, next stage) and the d_cosim wrapper |
+| benches/ | Python command benches, the array fixture (benchlib.py), bench models (one column of the array, floating diffusion, column line, ramp line, next stage, the comparator's lines when it is judged alone) and the d_cosim wrapper |
 | kolumn/ | Noise estimator, ramp and conversion measurements, trim search |
 | signoff/ | The locked limits, the configuration and the pending list |
 | tests/ | pytest tests, the directed capture test and the planted faults |
-| doc/ | Design review, design notes and the corner crossings |
+| doc/ | Design review, design notes, the corner crossings and the layout picture |
 
 The tools are ngspice 45 with its Icarus bridge, Icarus Verilog 13, Python 3.11
 with NumPy 2 and pytest, and the sky130A kit in $PDK_ROOT.
