@@ -28,8 +28,9 @@ XM_casc   x     vbc_h sink  vss   sky130_fd_pr__nfet_01v8      w=1     l=0.5   m
 XM_sink   sink  vbn_h vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=2     m=4  mult=4
 +         ad=0.29    as=0.29    pd=2.58   ps=2.58
 
-* one MIM unit, about 8 fF, sets the noise bandwidth
-XC_bw     x     vss   sky130_fd_pr__cap_mim_m3_1  w=2  l=2  m=1
+* The wiring on x, 10.8 fF in the extraction, limits the noise bandwidth in
+* place of C_bw. Drawn as one 8 fF MIM unit with its own wire, C_bw gave x
+* 22.7 fF against the 10 fF (8 fF and 2 fF of wire) of the design.
 
 * ------------------------------------------------------------------------------
 * Held load bias

@@ -304,14 +304,24 @@ label("ramp", "met2", X_RAMP - WIRE2 / 2, 0, X_RAMP + WIRE2 / 2, 0.4)
 
 # vin top plate, leaving through the left gap
 X_VIN = round((COL_X[0] + UNIT + X_C) / 2, 2)
-Y_VIN = Y_BAND + 7.85                           # vin via3 landing, above channel C1
+X_LAND = 5.9                                    # vin via3 landing, in channel C1
+Y_VIN = Y_BAND + 6.2
 box("met4", X_C, ROW_Y[1], X_C + UNIT, ROW_Y[3] + UNIT)
 box("met4", X_VIN - 0.45, ROW_Y[3] + 2.0, X_C, ROW_Y[3] + UNIT)
-box("met4", X_VIN - 0.45, ROW_Y[3] + 2.0, X_VIN + 0.45, Y_VIN + 0.5)
+box("met4", X_VIN - 0.45, ROW_Y[3] + 2.0, X_VIN + 0.45, Y_BAND + 1.1)
+box("met4", X_LAND - 0.45, Y_BAND + 0.2, X_VIN + 0.45, Y_BAND + 1.1)
+box("met4", X_LAND - 0.45, Y_BAND + 0.2, X_LAND + 0.45, Y_VIN + 0.5)
+
+# Carry the vss plate up under the vin riser, so that az, az_n and the
+# first-stage tracks below it couple to vss instead of the input.
+box("met3", 3.0, Y_BAND - 0.2, 7.9, Y_VIN - 0.9)
+via23(6.75, Y_VIN - 1.2)
+box("met2", 6.6, Y_VIN - 1.2, 6.9, Y_VIN + 0.9)
 
 # long met2 of the held nodes, under the dummy columns
-for x, net in ((X_VBN_H, "vbn_h"), (X_VBC_H, "vbc_h")):
-    box("met2", x - WIRE2 / 2, above[net], x + WIRE2 / 2, Y_BAND + 1.0)
+Y_UNDER = Y_BAND - 2.2
+box("met2", X_VBN_H - WIRE2 / 2, above["vbn_h"], X_VBN_H + WIRE2 / 2, Y_UNDER + 0.16)
+box("met2", X_VBC_H - WIRE2 / 2, above["vbc_h"], X_VBC_H + WIRE2 / 2, Y_BAND + 1.0)
 
 
 # ------------------------------------------------------------------------------
@@ -322,8 +332,9 @@ Y_N1, Y_P1, Y_P2, Y_N2 = Y_BAND + 2.4, Y_BAND + 8.1, Y_BAND + 13.8, Y_BAND + 20.
 RAIL_VDD, RAIL_AZ, RAIL_VSS = Y_P1 + 1.0, Y_P2 + 1.0, Y_BAND + 24.4
 HEIGHT = RAIL_VSS + 0.6
 
-ch_a = channel(Y_BAND + 0.4,  ["vbn_h", "vbc_h", "az_n", "az"])
-ch_1 = channel(Y_BAND + 4.85, ["az_n", "vss", "x", "vdd", "clamp_gate", "vin", "clamp_ref"])
+ch_a = channel(Y_BAND + 0.4,  ["az", "vss", "az_n", "vbn_h"])
+ch_a["vbc_h"] = ch_a["vbn_h"]
+ch_1 = channel(Y_BAND + 4.85, ["az_n", "x", "vdd", "vss", "vin", "clamp_gate", "clamp_ref"])
 ch_2 = channel(Y_BAND + 10.55, ["vdd", "clamp_ref", "x", "clamp_gate", "az", "y", "y_n"])
 # Run vss between the outputs and the held biases, and cross vbc_h over the
 # outputs in met3 above a vss plate, to keep the decision swing off the held nodes.
@@ -339,7 +350,10 @@ tap(0.5, Y_N1, 0.3, 1.0, "vss", ch_1, "psdm")
 end = mos(1.2, Y_N1, 2.0, ["vdd", (0.5, "vbc_h"), "x", (0.5, "vbc_h"), "vdd"], ch_1, ch_a, lvt=True)
 mos(3.48, Y_N1, 0.42, ["az_n", (0.15, "az"), "vss"], ch_1, ch_a)
 mos(4.61, Y_N1, 0.84, ["x", (0.5, "az"), "vin"], ch_1, ch_a)
-mos(6.09, Y_N1, 0.42, ["vin", (0.5, "az_n"), "vin"], ch_1, ch_a)
+mos(6.09, Y_N1, 0.42, ["vin", (0.5, "az_n"), None], ch_1, ch_a)
+bottom = contacts(7.025, Y_N1, Y_N1 + 0.42)
+box("li", 6.94, bottom, 7.11, Y_N1 + 1.47)
+box("li", 6.15, Y_N1 + 1.3, 7.11, Y_N1 + 1.47)
 end = mos(7.6, Y_N1, 1.0, ["clamp_gate", (2, "vbn_h"), None, (2, "vbn_h"), None,
                            (2, "vbn_h"), None, (2, "vbn_h"), "vss"], ch_1, ch_a)
 implant_band("nsdm", 1.2, end, Y_N1, 2.0)
@@ -386,55 +400,66 @@ mos(17.1, Y_N2, 1.0, ["y", (0.5, "vbc_h"), "tail"], above_n2, ch_3)
 end = mos(18.45, Y_N2, 0.42, ["y_n", (1, "y"), "vss", (0.15, "y_n"), "out"], ch_4, ch_3)
 implant_band("nsdm", 0.5, end, Y_N2, 1.0)
 
-# C_bw on a bump of the vss band, its x plate dropping beside the reference sinks
-X_BW = 16.5
-mim(X_BW - 0.8, Y_BAND + 0.2, 2.0, 2.0)
-box("met3", X_BW - 2.2, Y_BAND - 0.1, X_BW + 2.2, Y_BAND + 1.0)
-box("met4", X_BW - 0.3, Y_BAND + 0.2, X_BW + 0.3, Y_BAND + 4.55)
-box("met3", X_BW - 0.3, Y_BAND + 3.6, X_BW + 0.3, Y_BAND + 4.6)
-via34(X_BW, Y_BAND + 4.35)
-via23(X_BW, Y_BAND + 3.85)
-box("met2", X_BW - WIRE2 / 2, Y_BAND + 3.85, X_BW + WIRE2 / 2, ch_1["x"])
-via12(X_BW, ch_1["x"])
-tracks[(ch_1["x"], "x")].append(X_BW)
-
 # vin landing
-box("met3", X_VIN - 0.3, Y_VIN - 0.5, X_VIN + 0.3, Y_VIN + 0.5)
-via34(X_VIN, Y_VIN + 0.25)
-via23(X_VIN, Y_VIN - 0.25)
-box("met2", X_VIN - WIRE2 / 2, ch_1["vin"], X_VIN + WIRE2 / 2, Y_VIN - 0.25)
-via12(X_VIN, ch_1["vin"])
-tracks[(ch_1["vin"], "vin")].append(X_VIN)
+box("met3", X_LAND - 0.3, Y_VIN - 0.5, X_LAND + 0.3, Y_VIN + 0.5)
+via34(X_LAND, Y_VIN + 0.25)
+via23(X_LAND, Y_VIN - 0.25)
+box("met2", X_LAND - WIRE2 / 2, Y_VIN - 0.25, X_LAND + WIRE2 / 2, ch_1["vin"])
+via12(X_LAND, ch_1["vin"])
+tracks[(ch_1["vin"], "vin")].append(X_LAND)
 
 
 # ------------------------------------------------------------------------------
 # Vertical wiring
 # ------------------------------------------------------------------------------
 
-via12(X_VBN_H, ch_a["vbn_h"])
-riser("vbn_h", X_VBN_H, ch_a["vbn_h"], ch_3["vbn_h"])
-
+# Held nodes cross the az rail in met1 under a supply patch and the output
+# tracks in met3 over a vss patch, to keep az and the decision off them.
+X_VBN_RISE, X_VBC_LEFT = 16.85, 1.25
+Y_JUMP_LOW, Y_JUMP_HIGH = RAIL_AZ - 1.4, RAIL_AZ + 1.0
 Y_HOP_LOW, Y_HOP_HIGH = ch_3["vdd"] + 0.25, ch_3["vss"] + 0.1
-via12(X_VBC_H, ch_a["vbc_h"])
-tracks[(ch_a["vbc_h"], "vbc_h")].append(X_VBC_H)
-box("met2", X_VBC_H - WIRE2 / 2, ch_a["vbc_h"] - 0.16, X_VBC_H + WIRE2 / 2, Y_HOP_LOW + 0.185)
-via23(X_VBC_H, Y_HOP_LOW)
-box("met3", X_VBC_H - 0.165, Y_HOP_LOW, X_VBC_H + 0.165, Y_HOP_HIGH)
-via23(X_VBC_H, Y_HOP_HIGH)
-box("met2", X_VBC_H - WIRE2 / 2, Y_HOP_HIGH - 0.185, X_VBC_H + WIRE2 / 2, ch_3["vbc_h"] + 0.16)
-via12(X_VBC_H, ch_3["vbc_h"])
-tracks[(ch_3["vbc_h"], "vbc_h")].append(X_VBC_H)
+
+via12(X_VBN_H, Y_UNDER)
+box("met1", X_VBN_H - 0.16, Y_UNDER - TRACK / 2, X_VBN_RISE + 0.16, Y_UNDER + TRACK / 2)
+via12(X_VBN_RISE, Y_UNDER)
+via12(X_VBN_RISE, ch_a["vbn_h"])
+tracks[(ch_a["vbn_h"], "vbn_h")].append(X_VBN_RISE)
+
+for x, net, y_from in ((X_VBN_RISE, "vbn_h", Y_UNDER), (X_VBC_H, "vbc_h", Y_BAND + 1.0),
+                       (X_VBC_LEFT, "vbc_h", ch_a["vbc_h"])):
+    box("met2", x - WIRE2 / 2, y_from - 0.16, x + WIRE2 / 2, Y_JUMP_LOW + 0.16)
+    via12(x, Y_JUMP_LOW)
+    box("met1", x - 0.13, Y_JUMP_LOW, x + 0.13, Y_JUMP_HIGH)
+    via12(x, Y_JUMP_HIGH)
+    if x == X_VBC_LEFT:
+        box("met2", x - WIRE2 / 2, Y_JUMP_HIGH - 0.16, x + WIRE2 / 2, ch_3[net] + 0.16)
+        via12(x, ch_3[net])
+        tracks[(ch_3[net], net)].append(x)
+        continue
+    box("met2", x - WIRE2 / 2, Y_JUMP_HIGH - 0.16, x + WIRE2 / 2, Y_HOP_LOW + 0.185)
+    via23(x, Y_HOP_LOW)
+    box("met3", x - 0.165, Y_HOP_LOW, x + 0.165, Y_HOP_HIGH)
+    via23(x, Y_HOP_HIGH)
+    box("met2", x - WIRE2 / 2, Y_HOP_HIGH - 0.185, x + WIRE2 / 2, ch_3[net] + 0.16)
+    via12(x, ch_3[net])
+    tracks[(ch_3[net], net)].append(x)
+via12(X_VBC_LEFT, ch_a["vbc_h"])
+tracks[(ch_a["vbc_h"], "vbc_h")].append(X_VBC_LEFT)
+
+box("met2", 16.5, Y_JUMP_LOW + 0.3, 18.7, Y_JUMP_HIGH - 0.3)
+box("met2", 0.65, Y_JUMP_LOW + 0.3, 1.7, Y_JUMP_HIGH - 0.3)
+box("met2", 0.65, ch_a["az_n"], 0.95, ch_1["vdd"])
 
 tracks[(ch_3["vss"], "vss")].append(X_VBC_H)
 box("met2", X_VBC_H + 0.29, ch_3["vdd"] - 0.16, X_VBC_H + 0.59, ch_4["vss"] + 0.16)
 via12(X_VBC_H + 0.44, ch_4["vss"])
 tracks[(ch_4["vss"], "vss")].append(X_VBC_H + 0.44)
-box("met2", 17.15, Y_HOP_LOW + 0.325, X_VBC_H + 0.59, Y_HOP_HIGH - 0.325)
+box("met2", 16.5, Y_HOP_LOW + 0.325, X_VBC_H + 0.59, Y_HOP_HIGH - 0.325)
 via12(X_VBC_H + 0.44, ch_3["vss"])
 tracks[(ch_3["vss"], "vss")].append(X_VBC_H + 0.44)
 
 riser("az_n", 3.2, ch_a["az_n"], ch_1["az_n"])
-riser("az_n", 7.6, ch_1["az_n"], ch_3["az_n"])
+riser("az_n", 7.4, ch_a["az_n"], ch_3["az_n"])
 riser("x", 4.9, ch_1["x"], ch_2["x"])
 riser("x", 4.9, ch_2["x"], ch_3["x"])
 riser("x", 4.9, ch_3["x"], ch_4["x"])
@@ -452,7 +477,14 @@ riser("vdd", 13.6, ch_3["vdd"], above_n2["vdd"])
 riser("out", 18.99, ch_3["out"], ch_4["out"])
 
 drop("vdd", 0.8,  ch_2["vdd"], RAIL_VDD)
-drop("az",  1.4,  ch_a["az"],  RAIL_AZ)
+drop("az",  0.25, ch_a["az"],  RAIL_AZ)
+box("li", 0.565, ch_a["vss"], 0.735, Y_N1 + 0.2)
+pin("vss", 0.65, ch_a["vss"])
+tracks[(ch_a["vss"], "vss")].append(2.9)
+riser("vss", 2.6, ch_a["vss"], ch_1["vss"])
+box("met1", 7.75, ch_a["az_n"] - 0.05, 8.45, ch_1["vss"])
+box("met1", 0.3, Y_BAND - 0.73, 8.0, Y_BAND - 0.47)
+drop("vss", 1.8, Y_BAND - 0.6, Y_BAND - 0.2)
 drop("az",  8.3,  ch_2["az"],  RAIL_AZ)
 drop("vss", 17.3, ch_1["vss"], Y_BAND - 0.2)
 riser("vss", 17.3, ch_1["vss"], ch_3["vss"])
