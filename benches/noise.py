@@ -38,8 +38,9 @@ GAIN_SPAN   = 10
 # sequence, in counts from auto-zero opening
 LEAD_IN      = benchlib.LEAD_IN
 CROSSING     = 35       # reset and dark signal crossings, counts into the window
-T0_T2_COUNTS = 30 + LEAD_IN + 64 + 50 + 30 + LEAD_IN + CROSSING
-T1_T2_COUNTS = 64 + 50 + 30 + LEAD_IN
+RAMP_RESET   = benchlib.RAMP_RESET
+T0_T2_COUNTS = RAMP_RESET + LEAD_IN + 64 + 50 + RAMP_RESET + LEAD_IN + CROSSING
+T1_T2_COUNTS = 64 + 50 + RAMP_RESET + LEAD_IN
 RAMP_COUNTS  = LEAD_IN + CROSSING
 
 

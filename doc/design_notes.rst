@@ -377,3 +377,24 @@ says otherwise.
        tracks, the output risers sit beyond the held tracks' ends, and
        vbc_h crosses the outputs in met3 over a vss plate. The extraction
        then gives 0.17 fF in all, none above 0.09 fF.
+   * - 44
+     - comparator layout
+     - On the extracted comparator in the array, the reset decision came 8
+       to 11 counts later than on the schematic and the conversion bench's
+       delay read 50 to 65 counts (33 to 37 on the schematic). The wiring
+       coupled vin 0.32 fF to az_n, which rises as the auto-zero switch
+       opens and kicked vin by about 3 mV, and the held bias 0.84 fF (vbn_h)
+       and 0.46 fF (vbc_h) to az and az_n. Leaving C_bw out alone moved the
+       delay by 2 to 3 counts.
+     - vin and the held nodes are rerouted and shielded with vss (vin 0.09
+       fF to az_n, the held nodes 0.13 fF or less to az and az_n). At
+       ss_cold the delay then read 24 counts and the reset decision came at
+       count 23.
+   * - 45
+     - timing generator
+     - On the extracted comparator at ff_hot, a column that decided early in
+       the reset window left its decided state only 29 to 30 counts into
+       the 30-count ramp reset before the signal window, so in a 64-code
+       row a dark column was still decided as the signal lead-in began and
+       the bench stopped.
+     - The ramp reset before each window is 40 counts (30 in the plan).

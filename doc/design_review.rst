@@ -300,3 +300,15 @@ be wrong. The table below gives each departure and the run behind it.
        decision, and the array's shared feed carried that change into the
        array shift at ss_cold (note 41 of the Design notes of the ADC
        column, from conversion runs on the schematic).
+   * - D3
+     - The first stage has no C_bw capacitor. The drawn wiring on x (10.8
+       fF) limits the noise bandwidth.
+     - The plan's 8 fF C_bw assumed 2 fF of wire on x. Drawn as one MIM
+       unit with its wire, it gave x 22.7 fF (note 44 of the Design
+       notes of the ADC column, from the extraction).
+   * - D4
+     - The ramp reset before each window is 40 counts.
+     - On the extracted comparator at ff_hot a decided column returned to
+       the undecided side 29 to 30 counts into a 30-count ramp reset
+       (note 45 of the Design notes of the ADC column, from conversion runs
+       on the extracted comparator).

@@ -11,7 +11,7 @@ module timing_generator #(
   parameter int AZ_SETTLE     = 20,
   parameter int AZ_RELEASE    = 4,
   parameter int BS_LEAD       = 16,
-  parameter int RAMP_RESET    = 30,
+  parameter int RAMP_RESET    = 40,
   parameter int LEAD_IN       = 32,
   parameter int RESET_WINDOW  = 64,
   parameter int TRANSFER      = 50,

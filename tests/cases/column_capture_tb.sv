@@ -16,7 +16,7 @@ module column_capture_tb;
   localparam int  AZ_SETTLE     = 20;
   localparam int  AZ_RELEASE    = 4;
   localparam int  BS_LEAD       = 16;
-  localparam int  RAMP_RESET    = 30;
+  localparam int  RAMP_RESET    = 40;
   localparam int  LEAD_IN       = 32;
   localparam int  RESET_WINDOW  = 64;
   localparam int  TRANSFER      = 50;

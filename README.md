@@ -43,12 +43,13 @@ mismatch.
   clk --> [ timing_generator ] --px_rst px_tx az bs ramp_rst ramp_run, count_gray[9:0], windows -->
 ```
 
-The sequence is that of the architecture with two changes, made so that every
-column rests firmly on the undecided side after the ramp reset at every corner
-and mismatch sample, and the reset crossing still falls in the middle of its
-window. The ramp pre-run is 32 counts and the lead-in before each window is 32
-counts (16 in the plan). A cycle is 478 counts (4.78 us), or 1374 counts with
-the 1024-count window. bs falls 16 counts before az.
+The sequence is that of the architecture with three changes, made so that
+every column rests firmly on the undecided side after the ramp reset at every
+corner and mismatch sample, and the reset crossing still falls in the middle of
+its window. The ramp pre-run is 32 counts, the lead-in before each window is 32
+counts (16 in the plan), and the ramp reset before each window is 40 counts (30
+in the plan). A cycle is 498 counts (4.98 us), or 1394 counts with the
+1024-count window. bs falls 16 counts before az.
 
 ## 2. Results
 
