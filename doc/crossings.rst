@@ -127,8 +127,15 @@ crossing 24.2 to 43.7, 20.1 to 47.1 and 16.2 to 43.4 counts.
 ===========
 
 No block stopped working or missed a row at a crossing that was measured.
-At ff, 1.9 V and 0 C the noise bench stopped: its secant search for the
-decision point left the first stage 12 mV from the auto-zero level, against
-the 2 mV the bench accepts, so the noise there is not measured. This is a
-limit of the bench's search rather than of the circuit, and it stands in
-signoff/pending as crossing_noise_ff_1v9_0c.
+At ff, 1.9 V and 0 C the noise bench of commit e685fad stopped: its secant
+search for the decision point left the first stage 12 mV from the auto-zero
+level, against the 2 mV the bench accepts.
+
+The noise bench now holds the decision point with noiseless inductors and
+needs no search. Run on the schematic before the comparator was drawn (a
+working tree, not a commit), it read 528 uV at ff, 1.9 V and 0 C, over the
+500 uV limit, with a decision gain of 11. On commit 0494bba, with the
+extracted comparator, the same ``signoff sim`` run (``--at vdd=1.9 --at
+temp=0``) read 304 uV of pixel noise and 58 uV of row noise, within the
+limit. The other benches and crossings were not run again on the drawn
+comparator, so the table above is of the schematic of commit e685fad.

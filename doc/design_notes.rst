@@ -398,3 +398,22 @@ says otherwise.
        row a dark column was still decided as the signal lead-in began and
        the bench stopped.
      - The ramp reset before each window is 40 counts (30 in the plan).
+   * - 46
+     - comparator, open
+     - In the sign-off run of commit 0494bba the ramp INL read 0.59, 0.40
+       and 0.83 LSB at tt, ss_cold and ff_hot against 0.33, 0.25 and 0.43
+       on the schematic of commit 9ddf046. On the schematic of commit
+       0494bba the bench read 0.43 LSB at ff_hot with the output-stage
+       keeper and 0.44 without it, so the rise comes with the drawn
+       comparator. Which parasitic causes it is not known.
+     - Not fixed. The row stands in signoff/pending.
+   * - 47
+     - planted fault
+     - The array fault was a patch to the comparator's schematic alone,
+       which LVS refuses once the comparator is simulated from its layout.
+       Rewritten for both (each held bias node wired onto its line), it
+       moved the array shift to +6.5 to -13.6 LSB at ss_cold but stopped
+       the conversion bench at tt and ff_hot, where a dark column was still
+       decided as the signal lead-in began, and signoff counts a stopped
+       bench as no catch.
+     - Not fixed. The fault stands in signoff/pending.

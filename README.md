@@ -54,64 +54,67 @@ in the plan). A cycle is 498 counts (4.98 us), or 1394 counts with the
 ## 2. Results
 
 The table below gives the figures of `signoff run signoff/adc.toml`, run by
-.ci/run on a clean clone of commit 9ddf046 (report in
-build/signoff/adc/report.json, per-corner logs beside it). Every figure comes
-from the schematic with junction areas and estimated wire loads, with the
-column inside its array (the other 319 columns as an m copy sharing the
-ramp, the bias lines and the 1 ohm supply feeds); no block is drawn yet. The
-noise figures are estimates from .noise spectra.
+.ci/run on a clean clone of commit 0494bba with an empty HOME (report in
+build/signoff/adc/report.json, per-corner logs beside it). The comparator is
+simulated from its extracted layout (Magic, wiring capacitance), and the
+pixel follower, the pixel sink, the ramp generator and the bias block from
+their schematics with junction areas; signoff's table calls every row "on the
+schematic" for that reason. The column sits inside its array (the other 319
+columns as an m copy sharing the ramp, the bias lines and the 1 ohm supply
+feeds). The noise figures are estimates from .noise spectra.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Code error, 0, 24 and 64 codes, flat and contrasting rows, two cycles (LSB) | within 2 | -0.76 to 1.07 | -0.62 to 0.60 | -0.72 to 0.37 |
-| Array shift, contrasting row less flat row (LSB) | within 0.5 | -0.34 to -0.14 | -1.04 to -0.23 | -0.07 to -0.03 |
-| Random noise at the pixel output, estimate (uV rms) | 500 | 245 | 175 | 294 |
-| Row noise from the shared blocks, estimate (uV rms) | reported | 123 | 94 | 138 |
-| Column offset sigma, 30 samples (mV) | 2 | 1.14 | 0.92 | 1.26 |
-| Reset crossing, mean -/+ 3 sigma of 30 samples (counts) | 6.83 to 56.17 | 20.0 to 43.7 | 21.4 to 40.6 | 20.5 to 46.6 |
-| Trimmed slope error over 1.7 to 1.9 V and 0 to 70 C (%) | within 0.5 | -0.17 to -0.13 | -0.20 to -0.16 | -0.27 to -0.22 |
-| Same, 30 mismatch samples each with its own trim (%) | within 0.5 | | -0.31 to 0.34 | -0.38 to 0.34 |
-| Untrimmed slope error (%) | printed | 1.08 to 1.13 | -10.2 | 14.7 |
+| Code error, 0, 24 and 64 codes, flat and contrasting rows, two cycles (LSB) | within 2 | -0.79 to 0.99 | -0.53 to 0.69 | -0.77 to 1.04 |
+| Array shift, contrasting row less flat row (LSB) | within 0.5 | -0.31 to 0.07 | -0.38 to -0.16 | -0.19 to 0.499 |
+| Random noise at the pixel output, estimate (uV rms) | 500 | 333 | 299 | 361 |
+| Row noise from the shared blocks, estimate (uV rms) | reported | 60 | 58 | 63 |
+| Column offset sigma, 30 samples (mV) | 2 | 0.64 | 0.65 | 0.59 |
+| Reset crossing, mean -/+ 3 sigma of 30 samples (counts) | 6.83 to 56.17 | 17.8 to 31.4 | 17.7 to 31.2 | 17.7 to 30.2 |
+| Trimmed slope error over 1.7 to 1.9 V and 0 to 70 C (%) | within 0.5 | -0.21 to -0.16 | -0.24 to -0.20 | -0.29 to -0.25 |
+| Same, 30 mismatch samples each with its own trim (%) | within 0.5 | | -0.32 to 0.31 | -0.37 to 0.34 |
 | Trim range up and down (%) | 15 | 19.2 and 19.9 | 19.2 and 19.9 | 19.2 and 19.9 |
-| Ramp INL over 600 mV (LSB) | 0.5 | 0.33 | 0.25 | 0.43 |
-| Slope change, decided against undecided array (%) | reported | 0.074 | 0.071 | 0.076 |
-| Auto-zero loop phase margin (deg) | 60 | 92.4 | 94.2 | 90.9 |
-| Follower gain over the transfer | 0.75 | 0.890 to 0.894 | 0.887 to 0.890 | 0.892 to 0.899 |
-| Bias lines and ramp reference settled after power-up (us) | 50 | 28.3 | 29.5 | 29.2 |
-| Column power (uW) | 15 | 8.07 | | |
-| Ramp generator power (uW) | 20 | 12.8 | | |
-| Bias block power, shared (uW) | reported | 7.8 | | |
-| Code shift per mV of column supply (LSB/mV) | reported | 4.76 | 4.51 | 4.64 |
-| Full-range input (about 880 codes), error (LSB) | reported | 0.55 to 2.72 | 0.00 to 3.16 | 1.32 to 2.64 |
-| Full-range shift, dark row less flat row (LSB) | goal 1 | -0.90 | -1.21 | -0.48 |
+| Ramp INL over 600 mV (LSB) | 0.5 | 0.59 | 0.40 | 0.83 |
+| Slope change, decided against undecided array (%) | reported | 0.066 | 0.063 | 0.068 |
+| Auto-zero loop phase margin in the array (deg) | 60 | 91.1 | 91.4 | 90.2 |
+| Follower gain over the transfer | 0.75 | 0.890 to 0.894 | 0.887 to 0.890 | 0.893 to 0.899 |
+| Bias lines and ramp reference settled after power-up (us) | 50 | 30.9 | 32.0 | 30.7 |
+| Column power (uW) | 15 | 8.22 | | |
+| Ramp generator power (uW) | 20 | 13.1 | | |
+| Bias block power, shared (uW) | reported | 8.3 | | |
+| Code shift per mV of column supply (LSB/mV) | reported | 4.87 | 4.75 | 4.80 |
+| Comparator delay as the bench times it (counts) | reported | 25.3 | 24.3 | 26.3 |
+| Full-range input (about 880 codes), error (LSB) | reported | 6.6 to 7.3 | 5.0 to 6.8 | 6.4 to 6.5 |
+| Full-range shift, dark row less flat row (LSB) | goal 1 | -0.52 | -0.87 | 0.19 |
 
-The supply bench's run at tt gave no value in that run, because the logic's
-first cycle gave no valid code (design notes, note 36). The bench now steps
-the supply in the cycle after a warm-up cycle, and its tt figure above comes
-from one run of the bench's command on commit e685fad, outside signoff, on a
-netlist of the same cells.
-The fault check of that run failed only because the planted array fault can't
-be judged while the array shift row is open; it now stands in
-signoff/pending.
+The drawn comparator alone (`signoff run signoff/comparator.toml`, the same
+run) passes its drawn checks (the kit's KLayout deck and Magic's full rules
+with no error, LVS match, extraction) and its own row, the auto-zero phase
+margin with the comparator's lines from a bench model: 89.8 to 91.3 deg.
 
-The array shift misses its limit at ss_cold for a 64-code column in a dark
-row, after four recorded attempts; the row stands in signoff/pending with its
-records. The comparator delay that the conversion bench prints (33 to 37
-counts) is timed from the input back at its auto-zero level before az falls,
-so it holds the auto-zero release step as well; the reset crossing that the
-delay budget protects sits at count 33 to 38 and is held by the row
-reset_window_margin. The locked offset row is judged at tt and the project's
-row offset_sigma_corners at every corner. Power is judged at tt only. The
-behavioural model, the logic bench, the logic reset test, the logic flow and
-the counter power are not built yet, and their rows stand in
-signoff/pending.
+One row of the specification is missed on this run. Ramp INL reads 0.59
+and 0.83 LSB at tt and ff_hot (0.33 and 0.43 on the schematic of commit
+9ddf046, before the comparator was drawn). The schematic of the same commit
+reads 0.43 LSB at ff_hot with or without the output-stage keeper, so the rise
+comes with the drawn comparator; its cause is not yet found, and the row
+stands in signoff/pending. The noise stretch goal of 350 uV is missed at
+ff_hot (361 uV). The array
+shift meets its limit at ff_hot by less than 0.001 LSB. The comparator delay
+that the conversion bench prints is timed from the input back at its
+auto-zero level before az falls, so it holds the auto-zero release step as
+well; the reset crossing that the delay budget protects sits at count 23 to
+24 and is held by the row reset_window_margin. The locked offset row is
+judged at tt and the project's row offset_sigma_corners at every corner.
+Power is judged at tt only. The behavioural model, the logic bench, the
+logic reset test, the logic flow and the counter power are not built yet,
+and their rows stand in signoff/pending.
 
 The first conversion must start no earlier than 50 us after the supplies and
 the reference current are up, which the row power_up_wait holds against the
 start-up bench's settling time. The bias has no loop that can rest at zero
 current. The single-ended first stage refers its input to the column supply,
 so a supply change between the two decisions of a conversion moves the code by
-about 4.5 LSB per mV. To keep that share of the code noise under 0.5 LSB rms,
+about 4.8 LSB per mV. To keep that share of the code noise under 0.5 LSB rms,
 the column supply's noise between the decisions (about 2 us apart) must stay
 below about 0.1 mV rms.
 
@@ -149,12 +152,15 @@ build/crossings/summary.md; doc/crossings.rst keeps its results.
 
 `signoff` is a tool the project needs; it is installed on the project's
 machines and is not part of this repository. Only a run that ends in
-SIGNOFF PASS is signed off. The run on commit 9ddf046 ended in SIGNOFF FAIL on
-the fault check alone (the array fault can't be judged while the array shift
-row is open); that fault now stands in signoff/pending with every other open
-item, which makes the expected verdict SIGNOFF OPEN. A whole run of the later
-commits was started and stopped unfinished, so that verdict is not yet shown
-by a run.
+SIGNOFF PASS is signed off. In the run of .ci/run on commit 0494bba (73
+minutes on 8 cores), signoff/comparator.toml ended in SIGNOFF PASS and
+signoff/adc.toml in SIGNOFF FAIL: the ramp INL row was missed, and the
+planted fault held_bias_on_lines stopped the conversion bench at tt and
+ff_hot instead of moving the array shift there (at ss_cold it read +6.5 to
+-13.6 LSB). Both now stand in signoff/pending with the rows of the parts not
+built yet, which makes the expected verdict of signoff/adc.toml SIGNOFF
+OPEN. The commit after 0494bba changes only signoff/pending and the
+documents, so that verdict is not shown by a run.
 
 ## 6. Contents
 
