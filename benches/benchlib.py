@@ -51,8 +51,8 @@ INTEGRATION = ".options method=gear\n"
 # The comparator's input and its held bias are floating nodes, whose Newton
 # error at the default reltol of 1e-3 (0.5 mV at the input, more than an LSB)
 # stays behind as charge. Two conversions that differed only in the rest of
-# the row read 0.45 LSB apart at 1e-4 and 1e-5, and 0.93 LSB apart at 1e-3, so
-# every bench that converts runs at 1e-4.
+# the row read 0.93 LSB apart at 1e-3, and 0.49 and 0.45 LSB apart at 1e-4
+# and 1e-5, so every bench that converts runs at 1e-4.
 PRECISION = ".options reltol=1e-4\n"
 
 # In a mismatch sample the column under test and the copy are two different
@@ -71,9 +71,9 @@ ARRAY_MISMATCH_FLOOR_A   = 30e-9    # leakage of the logic inputs at ff_hot
 def with_multipliers(text):
     """The netlist with m=1 on every instance line that has no m.
 
-    Extracted netlists carry no m, and under hsa an m copy of the column
-    left such a comparator's devices single (the copy's reference branch
-    then sat at another level, and the copy drew 1.3 % too little).
+    Extracted netlists carry no m. In a small deck an m = 10 copy of a
+    subcircuit holding the extracted comparator drew one comparator's
+    current, and in the array the copy drew 1.3 % too little.
     """
     lines, out = text.splitlines(), []
     for index, line in enumerate(lines):
