@@ -253,9 +253,9 @@ def rising(time, wave, level, start, stop, what):
     """First rising crossing in [start, stop]; a missing one fails the run."""
     try:
         at = measure.crossing_time(time, wave, level, start)
-    except measure.MeasureError:
-        at = None
-    if at is None or at > stop:
+    except measure.MeasureError as error:
+        raise spice.SimulationError(f"{what}: {error}") from None
+    if at > stop:
         raise spice.SimulationError(f"{what}: no rising edge between {start:.6g} and {stop:.6g} s")
     return at
 

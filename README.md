@@ -159,9 +159,9 @@ planted fault held_bias_on_lines stopped the conversion bench at tt and
 ff_hot instead of moving the array shift there (at ss_cold it read +6.5 to
 -13.6 LSB). Both now stand in signoff/pending with the rows of the parts not
 built yet, which makes the expected verdict of signoff/adc.toml SIGNOFF
-OPEN. The commits after 0494bba change only signoff/pending, the documents
-and two comments in benches/benchlib.py, so that verdict is not shown by a
-run.
+OPEN. The commits after 0494bba change only signoff/pending, the documents,
+two comments in benches/benchlib.py and the conversion bench's message for a
+waveform it can't read, so that verdict is not shown by a run.
 
 ## 6. Contents
 
