@@ -44,6 +44,13 @@ IDLE_WINDOW = (RAMP_START - 150e-9, RAMP_START - 20e-9)    # ramp reset, every c
 # long enough for code 31 at the slowest process before trim
 SEARCH_STOP = RAMP_START + (SEARCH_HIGH + 0.05) / (0.7 * measure.SLOPE_TARGET)
 
+# Once the ramp runs, nothing but the ramp moves in the ramp benches, and
+# the ramp is straight, so they let the step grow to 50 ns: a trim trial's
+# slope moved by less than 1e-5 of itself at 100 ns against 20 ns steps. At
+# 50 ns the array check's idle window (130 ns) still holds two time points.
+RAMP_PRINT    = "20n"
+RAMP_MAX_STEP = "50n"
+
 # Trapezoidal integration rings on the ramp node after the array's decisions
 # and reads as a few tenths of an LSB of INL, so the ramp benches use gear.
 INTEGRATION = ".options method=gear\n"
@@ -250,12 +257,17 @@ def ramp_fixture(tx_step=0.0, tx_at=None, code=None):
             + "\n* controls\n" + sources + control_drivers() + "\n* pixel transfer drive\n" + tx + array())
 
 
+def ramp_tran(stop):
+    """The tran line of a ramp run."""
+    return f"tran {RAMP_PRINT} {stop:.4g} 0 {RAMP_MAX_STEP}"
+
+
 def search_deck(env, title):
     """The trim search at 27 C and 1.8 V for the corner's process."""
     header = spice.header_at(env.header.read_text(), temp=27, vdd=1.8)
     control = trim.search_control(measure.SLOPE_TARGET, SEARCH_LOW, SEARCH_HIGH,
-                                  f"{SEARCH_STOP:.4g}", node="ramp_far", step="20n",
-                                  start=RAMP_START)
+                                  f"{SEARCH_STOP:.4g}", node="ramp_far", step=RAMP_PRINT,
+                                  start=RAMP_START, max_step=RAMP_MAX_STEP)
     return f"""{title}
 {header}
 {models(env)}

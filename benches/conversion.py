@@ -19,9 +19,21 @@ CYCLES         = 2
 # conversion, so it is a warm-up in the short window, and the judged cycles
 # are the ones after it.
 WARM_UP        = 1
-MAX_STEP       = 1e-9
+# The clock is a digital oscillator, so that its edges are events and not
+# analog breakpoints, each of which cut the step to picoseconds. The step may
+# then grow to MAX_STEP: 3 ns steps moved a dark code's edge by 0.007 LSB
+# against 1 ns steps at tt.
+PRINT_STEP     = 1e-9
+MAX_STEP       = 3e-9
+# d_cosim dates an output that Icarus made inside a step longer than its
+# delay before that step, and ngspice then goes back to a time that Icarus has
+# passed. An output delay longer than MAX_STEP keeps every output ahead of its
+# step. Every control and word leaves the same 3.5 ns after its clock edge, so
+# both windows and the digital CDS keep their counts; the dark edge moved by
+# 0.003 LSB against a 300 ps delay at tt.
+LOGIC_DELAY    = 3.5e-9
 PARALLEL       = None               # every run at once
-CLOCK_START    = 5e-9
+CLOCK_EDGE     = 5.05e-9            # first rising clock edge
 START_AT       = 62e-9
 CYCLE_ORIGIN   = 65e-9              # first clock edge after start, count 0
 POWER_UP       = 70e-9
@@ -135,6 +147,21 @@ def supplies(column_source="{vdd}"):
             + "R_column  supply_column  vdd_column  1\n")
 
 
+def clock_phase(edge, period=measure.COUNT_S):
+    """d_osc's initial phase in degrees for a first rising edge at edge.
+
+    The oscillator's output falls where its phase passes 360 degrees and
+    rises where it passes 180, starting from the initial phase at time 0.
+    """
+    return (180.0 + 360.0 * (1.0 - (edge / period) % 1.0)) % 360.0
+
+
+def clock_model(edge, period=measure.COUNT_S):
+    """The oscillator's model line, for a first rising edge at edge."""
+    return (f".model clock d_osc (cntl_array=[0 2] freq_array=[{1 / period:.6g} {1 / period:.6g}]"
+            f" duty_cycle=0.5 init_phase={clock_phase(edge, period):.6g} rise_delay=1e-12 fall_delay=1e-12)")
+
+
 def logic_block(windows):
     outputs = [f"d_{name}" for name in LOGIC_OUT]
     for name in HELD:
@@ -142,13 +169,15 @@ def logic_block(windows):
     held = "".join(f"A_{name}_held  [d_{name}_logic d_power_up] d_{name}  held_gate\n" for name in HELD)
     return f"""
 * logic in Icarus; start held high gives back-to-back cycles
-V_clk     clk_a     0  PULSE(0 {{vdd}} {CLOCK_START:.6g} 100p 100p 4.9n 10n)
+V_clk_ctl clk_ctl   0  1
+A_clk     clk_ctl   d_clk  clock
+{clock_model(CLOCK_EDGE)}
 V_rst_n   rst_n_a   0  PWL(0 0 40n 0 40.1n {{vdd}})
 V_start   start_a   0  PWL(0 0 {START_AT:.6g} 0 {START_AT + 0.1e-9:.6g} {{vdd}})
-{window_source(windows)}A_in      [clk_a rst_n_a start_a window_a cmp power_up_a] [d_clk d_rst_n d_start d_window d_cmp d_power_up]  in_bridge
+{window_source(windows)}A_in      [rst_n_a start_a window_a cmp power_up_a] [d_rst_n d_start d_window d_cmp d_power_up]  in_bridge
 .model in_bridge adc_bridge (in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=10p fall_delay=10p)
 A_logic   [d_clk d_rst_n d_start d_window d_cmp] [{" ".join(outputs)}]  logic_model
-.model logic_model d_cosim (simulation="ivlng" sim_args=["../{IMAGE}"] delay=300p)
+.model logic_model d_cosim (simulation="ivlng" sim_args=["../{IMAGE}"] delay={LOGIC_DELAY:.3g})
 A_out     [{" ".join(f"d_{name}" for name in LOGIC_OUT)}] [{" ".join(f"l_{name}" for name in LOGIC_OUT)}]  out_bridge
 .model out_bridge dac_bridge (out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} t_rise=100p t_fall=100p)
 
@@ -178,7 +207,7 @@ def waveform_control(windows, step=None):
                        if name.rstrip("0123456789") in WORDS or name in FLAGS)
     return f""".save {saves} {digital} {benchlib.ARRAY_SAVES}
 .control
-tran {step or MAX_STEP:.3g} {stop_time(windows):.6g}
+tran {PRINT_STEP:.3g} {stop_time(windows):.6g} 0 {step or MAX_STEP:.3g}
 {benchlib.array_check_tran(*QUIET)}
 wrdata wave.txt {saves}
 {logic_reads(windows)}
@@ -308,14 +337,16 @@ def analyse(folder, log, windows, vdd, above=False, first=0):
         sig_open  = rising(time, wave["convert_signal"], half, rst_close, end, f"{where}, signal window")
         sig_close = falling(time, wave["convert_signal"], half, sig_open, end, f"{where}, signal window")
 
-        # comparator edges, from the start of each lead-in
-        for start, what in ((rst_open - lead_in, "reset"), (sig_open - lead_in, "signal")):
-            if level_at(time, wave["cmp"], start) > half and not (above and what == "signal"):
-                raise spice.SimulationError(f"{where}: cmp is high as the {what} lead-in starts")
+        # comparator edges: the reset decision from the start of its lead-in;
+        # a column still decided as the signal window opens reads count 0
+        # there, as the capture logic reads it with its early flag
+        if level_at(time, wave["cmp"], rst_open - lead_in) > half:
+            raise spice.SimulationError(f"{where}: cmp is high as the reset lead-in starts")
         rst_edge = rising(time, wave["cmp"], half, rst_open - lead_in, rst_close, f"{where}, reset decision")
         sig_edge = None
         if not above:
-            sig_edge = rising(time, wave["cmp"], half, sig_open - lead_in, sig_close, f"{where}, signal decision")
+            sig_edge = (sig_open if level_at(time, wave["cmp"], sig_open) > half
+                        else rising(time, wave["cmp"], half, sig_open, sig_close, f"{where}, signal decision"))
 
         # settled column and floating diffusion at the end of each ramp reset
         rst_read = rst_open - lead_in - settle

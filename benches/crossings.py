@@ -6,13 +6,16 @@
 """Runs outside CI by `make crossings`. The supply and temperature crossings
 are signoff sim runs of the locked corners with --at. The passive crossings
 keep a locked corner's process, supply and temperature and swap its resistor
-and capacitor models in the header of a run that signoff sim has just made,
-then run the bench's command on that header. Every run's output is kept in
-build/crossings/, and the summary lists each run's figures as printed.
+and capacitor models in the headers of the runs that signoff sim has just
+made, the nominal one or each mismatch sample's, then run the bench's
+command on each header. Every run's output is kept in build/crossings/, and
+the summary lists each run's figures as printed, with the mean and sigma of
+each figure over mismatch samples.
 """
 
 import os
 import re
+import statistics
 import shutil
 import subprocess
 import sys
@@ -22,7 +25,7 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parent.parent
 OUT     = ROOT / "build" / "crossings"
 CONFIG  = "signoff/adc.toml"
-BENCHES = ("ramp_trim", "az_loop", "startup", "offset", "noise")
+BENCHES = ("ramp_trim", "az_loop", "startup", "offset", "noise", "conversion")
 
 AT_CROSSINGS = {
     "ss_1v7_70c": ("ss_cold", ("vdd=1.7", "temp=70")),
@@ -54,25 +57,59 @@ def sim(bench, corner, at=()):
     return result.returncode, result.stdout + result.stderr
 
 
+def run_folders(bench, corner):
+    """The folders of signoff sim's last runs of a bench at a corner: nominal, or every sample."""
+    runs = ROOT / "build" / "signoff" / f"adc.sim.{bench}" / "spec" / bench
+    nominal = runs / corner
+    if nominal.is_dir():
+        return [nominal]
+    samples = sorted(runs.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    return samples
+
+
 def passive_run(bench, corner, level, name):
     code, text = sim(bench, corner)
-    runs = ROOT / "build" / "signoff" / f"adc.sim.{bench}" / "spec" / bench / corner
-    header, netlist = runs / "header.spice", runs / "cells.spice"
-    if not (header.is_file() and netlist.is_file()):
-        return 1, text + f"\nno header or netlist in {runs}"
-    folder = OUT / name / bench
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / "header.spice").write_text(swap_passives(header.read_text(), level))
-    shutil.copy(netlist, folder / "cells.spice")
+    folders = run_folders(bench, corner)
+    if not folders:
+        return 1, text + f"\nno run of {bench} at {corner} in build/signoff"
     corner_vdd, corner_temp = {"ss_cold": ("1.7", "0"), "ff_hot": ("1.9", "70")}[corner]
-    env = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
-               SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder),
-               SIGNOFF_CORNER=name, SIGNOFF_PROCESS=corner[:2], SIGNOFF_VDD=corner_vdd,
-               SIGNOFF_TEMP=corner_temp)
-    result = subprocess.run([sys.executable, f"benches/{bench}.py"], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    return result.returncode, result.stdout + result.stderr
+    outputs, failed = [], 0
+    for runs in folders:
+        header, netlist = runs / "header.spice", runs / "cells.spice"
+        if not (header.is_file() and netlist.is_file()):
+            return 1, text + f"\nno header or netlist in {runs}"
+        folder = OUT / name / bench / runs.name
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
+        (folder / "header.spice").write_text(swap_passives(header.read_text(), level))
+        shutil.copy(netlist, folder / "cells.spice")
+        env = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
+                   SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder),
+                   SIGNOFF_CORNER=name, SIGNOFF_PROCESS=corner[:2], SIGNOFF_VDD=corner_vdd,
+                   SIGNOFF_TEMP=corner_temp)
+        result = subprocess.run([sys.executable, f"benches/{bench}.py"], cwd=ROOT, env=env,
+                                capture_output=True, text=True)
+        failed += result.returncode != 0
+        outputs.append(f"# {runs.name}\n" + result.stdout + result.stderr)
+    if len(folders) > 1:
+        outputs += sample_statistics("\n".join(outputs))
+    return (1 if failed else 0), "\n".join(outputs)
+
+
+def sample_statistics(text):
+    """Mean and sigma of each figure printed once per mismatch sample."""
+    values = {}
+    for name, value in re.findall(r"^\s*([a-z_0-9]+) = (\S+)\s*$", text, re.MULTILINE):
+        try:
+            values.setdefault(name, []).append(float(value))
+        except ValueError:
+            raise ValueError(f"figure {name}: {value!r} is not a number") from None
+    lines = []
+    for name, found in values.items():
+        if len(found) >= 3:
+            lines.append(f"over samples: {name}, {len(found)} values, mean {statistics.mean(found):.4g}, "
+                         f"sigma {statistics.stdev(found):.4g}, from {min(found):.4g} to {max(found):.4g}")
+    return lines
 
 
 def bench_stream(bench):
@@ -101,6 +138,7 @@ def main():
         failed += code != 0
         figures = [line.strip() for line in text.splitlines()
                    if re.match(r"^\s*[a-z_0-9]+ = \S+\s*$", line) or line.startswith(("row ", f"{bench} "))]
+        figures += [line for line in text.splitlines() if line.startswith("over samples: ")]
         summary.append(f"## {name} {bench}: {status}\n" + "\n".join(figures) + "\n")
     (OUT / "summary.md").write_text("\n".join(summary))
     print("\n".join(summary))

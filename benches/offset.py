@@ -16,6 +16,8 @@ WINDOW      = 64
 AZ_SAMPLE   = benchlib.AZ_OFF - 5e-9      # 5 ns before az falls
 WINDOW_OPEN = benchlib.RAMP_START + benchlib.LEAD_IN * measure.COUNT_S
 STOP        = WINDOW_OPEN + (WINDOW + 10) * measure.COUNT_S
+# 3 ns steps read the offset of a tt sample 0.03 mV from 0.5 ns steps
+MAX_STEP    = 3e-9
 
 
 def offset_deck(env, code):
@@ -25,7 +27,7 @@ def offset_deck(env, code):
 {benchlib.ramp_fixture(code=code)}
 .save v(ramp_far) v(cmp) {benchlib.ARRAY_SAVES}
 .control
-tran 0.5n {STOP:.6g}
+tran 0.5n {STOP:.6g} 0 {MAX_STEP:.3g}
 {benchlib.array_check_tran()}
 meas tran ramp_az   find v(ramp_far) at={AZ_SAMPLE:.6g}
 meas tran t_trip    when v(cmp) = {env.vdd / 2!r} rise=1 from={benchlib.RAMP_START:.6g}

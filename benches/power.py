@@ -29,7 +29,7 @@ def power_control():
     saves = ("v(supply) v(vdd_dut) v(vdd_dut_logic) v(vdd_array_logic) "
              + " ".join(f"v(vdd_{feed})" for feed in FEEDS))
     lines = [f".save {saves} {benchlib.ARRAY_SAVES}", ".control",
-             f"tran {conversion.MAX_STEP:.3g} {stop + 20e-9:.6g}",
+             f"tran {conversion.PRINT_STEP:.3g} {stop + 20e-9:.6g} 0 {conversion.MAX_STEP:.3g}",
              benchlib.array_check_tran(*conversion.QUIET)]
     for name, draw in DRAWS.items():
         lines.append(f"let draw_{name} = {draw}")

@@ -37,7 +37,7 @@ def undecided_deck(env, code):
 {benchlib.ramp_fixture(tx_step=UNDECIDED_TX_STEP, code=code)}
 .save v(ramp_far) v(cmp) v(cmp_array) {benchlib.ARRAY_SAVES}
 .control
-tran 20n {benchlib.SEARCH_STOP:.4g}
+{benchlib.ramp_tran(benchlib.SEARCH_STOP)}
 wrdata undecided.txt v(ramp_far) v(cmp_array)
 {benchlib.array_check_tran()}
 .endc

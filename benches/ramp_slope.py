@@ -28,14 +28,14 @@ def slope_deck(env, code, temp):
     header = spice.header_at(env.header.read_text(), temp=temp, vdd=SUPPLIES[0])
     runs = []
     for vdd in SUPPLIES:
-        runs.append(f"alterparam vdd = {vdd}\nreset\ntran 20n {benchlib.SEARCH_STOP:.4g}\n"
+        runs.append(f"alterparam vdd = {vdd}\nreset\n{benchlib.ramp_tran(benchlib.SEARCH_STOP)}\n"
                     f"wrdata trimmed_{vdd:g}v.txt v(ramp_far)")
     runs.append(benchlib.array_check_tran())
     if temp == own_temp(env):
         untrimmed = "\n".join(f"alterparam {name} = {value}"
                               for name, value in trim.bit_params(trim.MID_CODE).items())
         runs.append(f"{untrimmed}\nalterparam vdd = {env.vdd}\nreset\n"
-                    f"tran 20n {benchlib.SEARCH_STOP:.4g}\nwrdata untrimmed.txt v(ramp_far)")
+                    f"{benchlib.ramp_tran(benchlib.SEARCH_STOP)}\nwrdata untrimmed.txt v(ramp_far)")
     return f"""ramp slope, {env.corner} at {temp:g} C
 {header}
 {benchlib.models(env)}

@@ -15,7 +15,7 @@ def trim_deck(env):
     runs = []
     for code in CODES:
         bits = "\n".join(f"alterparam {name} = {value}" for name, value in trim.bit_params(code).items())
-        runs.append(f"{bits}\nreset\ntran 20n {STOP:.4g}\nwrdata code{code}.txt v(ramp_far)")
+        runs.append(f"{bits}\nreset\n{benchlib.ramp_tran(STOP)}\nwrdata code{code}.txt v(ramp_far)")
     return f"""ramp slope at the trim extremes, {env.corner}
 {env.header.read_text()}
 {benchlib.models(env)}

@@ -77,9 +77,12 @@ XM_ref_s4 ref_3  vbn_h vss    vss  sky130_fd_pr__nfet_01v8      w=1     l=2  m=1
 XM_clamp_up x   clamp_gate vss vdd sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5  m=1
 +         ad=2.32    as=2.32    pd=16.58  ps=16.58
 
-* Lower clamp, a low-threshold twin of the load cascode that conducts as x
-* nears the level where the load would leave saturation.
-XM_clamp_dn vdd vbc_h x   vss   sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5  m=1
+* Lower clamp, low-threshold, gated by clamp_ref: it holds x about 0.3 V
+* under the auto-zero level, a quarter volt under the trip point and above
+* the load's saturation edge. A lower knee let x fall 0.4 V after each
+* decision, and that swing's Miller charge through the input device held
+* the shared ramp back by an LSB as the array decided.
+XM_clamp_dn vdd clamp_ref x vss sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5  m=1
 +         ad=1.16    as=1.16    pd=8.58   ps=8.58
 
 * ------------------------------------------------------------------------------

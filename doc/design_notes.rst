@@ -402,11 +402,36 @@ says otherwise.
      - comparator, open
      - In the sign-off run of commit 0494bba the ramp INL read 0.59, 0.40
        and 0.83 LSB at tt, ss_cold and ff_hot against 0.33, 0.25 and 0.43
-       on the schematic of commit 9ddf046. On the schematic of commit
-       0494bba the bench read 0.43 LSB at ff_hot with the output-stage
-       keeper and 0.44 without it, so the rise comes with the drawn
-       comparator. Which parasitic causes it is not known.
-     - Not fixed. The row stands in signoff/pending.
+       on the schematic of commit 9ddf046. Its shape at ff_hot: the first
+       30 counts of the window sat 0.8 LSB above the fitted line, because
+       the ramp fell about an LSB behind as the whole array decided at its
+       reset level. As x falls from the trip point to the lower clamp
+       (0.9 to 0.44 V), its charge reaches vin through the input device's
+       gate-drain capacitance and through 0.46 fF of wiring, and every
+       column's C_R passes its share to the shared ramp. Removing the
+       wiring between vin and x from the extracted netlist gave 0.64 LSB,
+       removing every wiring capacitance on vin 0.44 LSB (INL deck at
+       ff_hot on the extracted netlist of commit 0494bba).
+     - Three attempts, each run with the INL deck at ff_hot: (1) the riser
+       of x from its lower to its middle track had run over an input gate;
+       it now rises over the left dummy gate, and vin to x wiring fell
+       from 0.46 to 0.32 fF (and vbc_h to x from 0.57 to 0.21 fF, since
+       the long vbc_h riser beside it went); (2) the lower clamp is gated
+       by clamp_ref instead of vbc_h, so x stops at 0.61 V instead of
+       0.44 V at ff_hot: INL 0.54 LSB, and the array shift at ff_hot fell
+       from 0.49 to 0.20 LSB; (3) a clamp of twice the width read 0.52
+       LSB, one of 0.35 um length 0.54, one finger on each gate 0.36 at
+       ss_cold but 0.57 at ff_hot, and a capacitor from y to vin
+       (0.3 fF) overcompensated to -0.47 LSB. Kept: (1) and (2). With
+       them the bench read 0.536, 0.502 and 0.543 LSB at tt, ss_cold and
+       ff_hot. The rest is the input device's own gate-drain charge and a
+       bow: once decided, the input devices turn off as the ramp climbs,
+       and the decided array's slope rose by 0.12 % from 0.06 to 0.55 V
+       while the undecided array's stayed within 0.01 %. Taking the bow
+       out of the ff_hot record leaves 0.41 LSB. The row stands in
+       signoff/pending. An input cascode, which would hold the input
+       device's drain still, and an input device in stronger inversion
+       change the comparator and wait for review.
    * - 47
      - planted fault
      - The array fault was a patch to the comparator's schematic alone,
@@ -416,4 +441,33 @@ says otherwise.
        the conversion bench at tt and ff_hot, where a dark column was still
        decided as the signal lead-in began, and signoff counts a stopped
        bench as no catch.
-     - Not fixed. The fault stands in signoff/pending.
+     - The conversion bench reads a column still decided as the signal
+       window opens at that window's first count, as the capture logic
+       reads it with its early flag, and judges the figure. A column high
+       as the reset lead-in starts still stops the bench.
+   * - 48
+     - benches
+     - The sign-off run of commit 0494bba took 73 minutes, where the
+       specification aims at 30. A conversion run spent 48 000 time points
+       on 15 us, because the clock source's 100 ps edges were analog
+       breakpoints, and after each the step starts again from picoseconds.
+       The offset run stepped at most 0.5 ns, and the ramp runs 20 ns.
+     - The clock is a digital oscillator (d_osc), so its edges are events,
+       and the analog step may grow to 3 ns (offset and conversion) or
+       50 ns once a ramp runs alone. A dark conversion at tt took 18 000
+       points and 66 s against 248 s; its edge moved by 0.003 LSB.
+   * - 49
+     - conversion bench
+     - With 3 ns steps every conversion run printed Icarus's time reversal
+       error: d_cosim dated an output that Icarus made inside a step longer
+       than its 300 ps delay before that step, and ngspice went back to a
+       time that Icarus had passed.
+     - The logic's output delay is 3.5 ns, longer than the largest step.
+       It is the same for every control and word, so both windows and the
+       digital CDS keep their counts.
+   * - 50
+     - ramp benches
+     - At a largest step of 100 ns the array check's average over its
+       130 ns idle window found no time point inside it, and the trim
+       search failed.
+     - The ramp runs step at most 50 ns, so the window holds two points.

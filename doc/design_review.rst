@@ -312,3 +312,15 @@ be wrong. The table below gives each departure and the run behind it.
        the undecided side 29 to 30 counts into a 30-count ramp reset
        (note 45 of the Design notes of the ADC column, from conversion runs
        on the extracted comparator).
+   * - D5
+     - The comparator delay is not held to the plan's 24 counts. The row
+       ``reset_window_margin`` holds what that budget protects: the reset
+       crossing, three sigmas of the offset to either side, stays inside
+       the 64-count reset window less the 2 mV offset limit at each end.
+     - The conversion bench reads 24.2 to 26.3 counts on the extracted
+       comparator (sign-off run of commit 0494bba), because its delay
+       counts from the input's return to the auto-zero level, and the
+       auto-zero release and the ramp reset step sit inside that time.
+       The same run put the reset crossing's three-sigma span at 17.7 to
+       31.4 counts against the row's 6.83 to 56.17. A shorter delay needs
+       a wider first-stage bandwidth, which the noise row pays for.

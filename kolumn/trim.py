@@ -23,7 +23,8 @@ def bit_params(code):
     return {f"trim_bit{bit}": (code >> bit) & 1 for bit in range(TRIM_BITS)}
 
 
-def search_control(target, low_level, high_level, stop, node="ramp", step="2n", start=0.0):
+def search_control(target, low_level, high_level, stop, node="ramp", step="2n", start=0.0,
+                   max_step=None):
     """.control lines of a search for the code nearest the target slope.
 
     The slope is B + code units of current into a fixed load, so it is linear
@@ -37,7 +38,8 @@ def search_control(target, low_level, high_level, stop, node="ramp", step="2n", 
     quarter, three_quarters = TRIM_CODES // 4, 3 * TRIM_CODES // 4
 
     def trial(indent=""):
-        lines = [*_apply_code(), f"tran {step} {stop}", *_measure(node, low_level, high_level, start),
+        tran = f"tran {step} {stop}" + (f" 0 {max_step}" if max_step else "")
+        lines = [*_apply_code(), tran, *_measure(node, low_level, high_level, start),
                  "echo trim_trial $code $&slope", 'set slope = "$&slope"']
         return [indent + line for line in lines]
 

@@ -333,7 +333,7 @@ RAIL_VDD, RAIL_AZ, RAIL_VSS = Y_P1 + 1.0, Y_P2 + 1.0, Y_BAND + 24.4
 HEIGHT = RAIL_VSS + 0.6
 
 ch_a = channel(Y_BAND + 0.4,  ["az", "vss", "az_n", "vbn_h"])
-ch_a["vbc_h"] = ch_a["vbn_h"]
+ch_a["clamp_ref"] = ch_a["vbn_h"]
 ch_1 = channel(Y_BAND + 4.85, ["az_n", "x", "vdd", "vss", "vin", "clamp_gate", "clamp_ref"])
 ch_2 = channel(Y_BAND + 10.55, ["vdd", "clamp_ref", "x", "clamp_gate", "az", "y", "y_n"])
 # Run vss between the outputs and the held biases, and cross vbc_h over the
@@ -347,7 +347,7 @@ rail("vss", RAIL_VSS)
 
 # N1: clamp_dn, dummy drive, auto-zero switch and its dummy, reference sinks
 tap(0.5, Y_N1, 0.3, 1.0, "vss", ch_1, "psdm")
-end = mos(1.2, Y_N1, 2.0, ["vdd", (0.5, "vbc_h"), "x", (0.5, "vbc_h"), "vdd"], ch_1, ch_a, lvt=True)
+end = mos(1.2, Y_N1, 2.0, ["vdd", (0.5, "clamp_ref"), "x", (0.5, "clamp_ref"), "vdd"], ch_1, ch_a, lvt=True)
 mos(3.48, Y_N1, 0.42, ["az_n", (0.15, "az"), "vss"], ch_1, ch_a)
 mos(4.61, Y_N1, 0.84, ["x", (0.5, "az"), "vin"], ch_1, ch_a)
 mos(6.09, Y_N1, 0.42, ["vin", (0.5, "az_n"), None], ch_1, ch_a)
@@ -415,7 +415,7 @@ tracks[(ch_1["vin"], "vin")].append(X_LAND)
 
 # Held nodes cross the az rail in met1 under a supply patch and the output
 # tracks in met3 over a vss patch, to keep az and the decision off them.
-X_VBN_RISE, X_VBC_LEFT = 16.85, 1.25
+X_VBN_RISE, X_CLAMP_REF = 16.85, 1.25
 Y_JUMP_LOW, Y_JUMP_HIGH = RAIL_AZ - 1.4, RAIL_AZ + 1.0
 Y_HOP_LOW, Y_HOP_HIGH = ch_3["vdd"] + 0.25, ch_3["vss"] + 0.1
 
@@ -425,17 +425,11 @@ via12(X_VBN_RISE, Y_UNDER)
 via12(X_VBN_RISE, ch_a["vbn_h"])
 tracks[(ch_a["vbn_h"], "vbn_h")].append(X_VBN_RISE)
 
-for x, net, y_from in ((X_VBN_RISE, "vbn_h", Y_UNDER), (X_VBC_H, "vbc_h", Y_BAND + 1.0),
-                       (X_VBC_LEFT, "vbc_h", ch_a["vbc_h"])):
+for x, net, y_from in ((X_VBN_RISE, "vbn_h", Y_UNDER), (X_VBC_H, "vbc_h", Y_BAND + 1.0)):
     box("met2", x - WIRE2 / 2, y_from - 0.16, x + WIRE2 / 2, Y_JUMP_LOW + 0.16)
     via12(x, Y_JUMP_LOW)
     box("met1", x - 0.13, Y_JUMP_LOW, x + 0.13, Y_JUMP_HIGH)
     via12(x, Y_JUMP_HIGH)
-    if x == X_VBC_LEFT:
-        box("met2", x - WIRE2 / 2, Y_JUMP_HIGH - 0.16, x + WIRE2 / 2, ch_3[net] + 0.16)
-        via12(x, ch_3[net])
-        tracks[(ch_3[net], net)].append(x)
-        continue
     box("met2", x - WIRE2 / 2, Y_JUMP_HIGH - 0.16, x + WIRE2 / 2, Y_HOP_LOW + 0.185)
     via23(x, Y_HOP_LOW)
     box("met3", x - 0.165, Y_HOP_LOW, x + 0.165, Y_HOP_HIGH)
@@ -443,11 +437,9 @@ for x, net, y_from in ((X_VBN_RISE, "vbn_h", Y_UNDER), (X_VBC_H, "vbc_h", Y_BAND
     box("met2", x - WIRE2 / 2, Y_HOP_HIGH - 0.185, x + WIRE2 / 2, ch_3[net] + 0.16)
     via12(x, ch_3[net])
     tracks[(ch_3[net], net)].append(x)
-via12(X_VBC_LEFT, ch_a["vbc_h"])
-tracks[(ch_a["vbc_h"], "vbc_h")].append(X_VBC_LEFT)
+riser("clamp_ref", X_CLAMP_REF, ch_a["clamp_ref"], ch_1["clamp_ref"])
 
 box("met2", 16.5, Y_JUMP_LOW + 0.3, 18.7, Y_JUMP_HIGH - 0.3)
-box("met2", 0.65, Y_JUMP_LOW + 0.3, 1.7, Y_JUMP_HIGH - 0.3)
 box("met2", 0.65, ch_a["az_n"], 0.95, ch_1["vdd"])
 
 tracks[(ch_3["vss"], "vss")].append(X_VBC_H)
@@ -460,7 +452,7 @@ tracks[(ch_3["vss"], "vss")].append(X_VBC_H + 0.44)
 
 riser("az_n", 3.2, ch_a["az_n"], ch_1["az_n"])
 riser("az_n", 7.4, ch_a["az_n"], ch_3["az_n"])
-riser("x", 4.9, ch_1["x"], ch_2["x"])
+riser("x", 2.0, ch_1["x"], ch_2["x"])
 riser("x", 4.9, ch_2["x"], ch_3["x"])
 riser("x", 4.9, ch_3["x"], ch_4["x"])
 riser("clamp_ref", 9.0, ch_1["clamp_ref"], ch_2["clamp_ref"])

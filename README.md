@@ -130,8 +130,10 @@ auto-zero switch, the PMOS rows and the load with the output stage. C_C and
 C_R are three MIM units in the middle column of a 3 by 5 array (C_C, C_R,
 C_C), inside a ring of twelve dummy units tied to vss. The input device has
 a shorted dummy gate at each end, and the auto-zero switch and its half-size
-dummy sit side by side on vin. A vss track and a vss plate keep the held
-bias nodes 0.17 fF in all from y, y_n and out. The GDS is built into
+dummy sit side by side on vin. x rises from the first-stage tracks over the
+input device's left dummy gate rather than over an input gate, which leaves
+0.32 fF of wiring between vin and x. A vss track and a vss plate keep the
+held bias nodes 0.23 fF in all from y, y_n and out. The GDS is built into
 build/layout/ by `make layout` and never committed. The picture below
 (doc/plots/comparator_layout.png, drawn from the GDS by layout/plot.py)
 shows the strip with its bottom edge down.
@@ -145,7 +147,8 @@ conversion bench) and prints its codes. `make layout` draws the comparator. `mak
 runs the Python and Icarus tests, then `signoff run` whole on each
 configuration in signoff/, and prints signoff/pending. `.ci/run` installs what
 the project uses and runs `make check`. `make crossings` runs the shortest
-bench of each block at the corner crossings outside CI and writes
+bench of each block, the offset bench over its mismatch samples and the
+conversion bench at the corner crossings outside CI and writes
 build/crossings/summary.md; doc/crossings.rst keeps its results.
 
 ## 5. Sign-off
