@@ -3,6 +3,8 @@
 # Array fixture and deck pieces shared by the command benches
 # ==============================================================================
 
+import fcntl
+import hashlib
 import re
 import sys
 from pathlib import Path
@@ -50,6 +52,7 @@ SEARCH_STOP = RAMP_START + (SEARCH_HIGH + 0.05) / (0.7 * measure.SLOPE_TARGET)
 # 50 ns the array check's idle window (130 ns) still holds two time points.
 RAMP_PRINT    = "20n"
 RAMP_MAX_STEP = "50n"
+RAMP_STOP     = SEARCH_HIGH + 0.01      # a ramp run ends past the fitted span
 
 # Trapezoidal integration rings on the ramp node after the array's decisions
 # and reads as a few tenths of an LSB of INL, so the ramp benches use gear.
@@ -258,8 +261,10 @@ def ramp_fixture(tx_step=0.0, tx_at=None, code=None):
 
 
 def ramp_tran(stop):
-    """The tran line of a ramp run."""
-    return f"tran {RAMP_PRINT} {stop:.4g} 0 {RAMP_MAX_STEP}"
+    """The tran lines of a ramp run, which ends once the ramp passes the fitted span."""
+    return (f"stop when v(ramp_far) > {RAMP_STOP!r}\n"
+            f"tran {RAMP_PRINT} {stop:.4g} 0 {RAMP_MAX_STEP}\n"
+            "delete all")
 
 
 def search_deck(env, title):
@@ -267,7 +272,7 @@ def search_deck(env, title):
     header = spice.header_at(env.header.read_text(), temp=27, vdd=1.8)
     control = trim.search_control(measure.SLOPE_TARGET, SEARCH_LOW, SEARCH_HIGH,
                                   f"{SEARCH_STOP:.4g}", node="ramp_far", step=RAMP_PRINT,
-                                  start=RAMP_START, max_step=RAMP_MAX_STEP)
+                                  start=RAMP_START, max_step=RAMP_MAX_STEP, stop_level=RAMP_STOP)
     return f"""{title}
 {header}
 {models(env)}
@@ -290,10 +295,39 @@ def run_bench(name, main):
         sys.exit(1)
 
 
+def shared_run(env, deck, folder, name):
+    """Runs a deck once for every bench that makes the same one; returns the log.
+
+    The benches of one corner, or of one mismatch sample, run the same trim
+    search on the same netlist. The first keeps its log under build/cache/,
+    keyed by the deck and the netlist's text without its comments, and the
+    others wait for it and take a copy into their own folder.
+    """
+    folder = Path(folder)
+    netlist = "\n".join(line for line in (env.folder / "cells_m.spice").read_text().splitlines()
+                        if not line.startswith("*"))
+    key = hashlib.sha256((deck.replace(str(env.folder), "<run>") + netlist).encode()).hexdigest()[:32]
+    cache = env.root / "build" / "cache" / name
+    cache.mkdir(parents=True, exist_ok=True)
+    stored = cache / f"{key}.log"
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.is_file():
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / f"{name}.sp").write_text(deck)
+            (folder / f"{name}.log").write_text(stored.read_text())
+            return stored.read_text()
+        log = spice.run(deck, folder, name)
+        partial = stored.with_suffix(".part")
+        partial.write_text(log)
+        partial.replace(stored)
+        return log
+
+
 def trim_search(env, folder):
     """Runs one search with the array; returns the chosen code, every trial and the slope."""
-    log = spice.run(search_deck(env, f"trim search, {env.process} at 27 C and 1.8 V"),
-                    folder, "trim_search")
+    log = shared_run(env, search_deck(env, f"trim search, {env.process} at 27 C and 1.8 V"),
+                     folder, "trim_search")
     check_array(log, "trim search", mismatch_on(env))
     trials = trim.parse_trials(log)
     code = trim.choose_code(trials, measure.SLOPE_TARGET)

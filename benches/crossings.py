@@ -15,8 +15,8 @@ each figure over mismatch samples.
 
 import os
 import re
-import statistics
 import shutil
+import statistics
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -26,6 +26,7 @@ ROOT    = Path(__file__).resolve().parent.parent
 OUT     = ROOT / "build" / "crossings"
 CONFIG  = "signoff/adc.toml"
 BENCHES = ("ramp_trim", "az_loop", "startup", "offset", "noise", "conversion")
+SAMPLE_WORKERS = 6
 
 AT_CROSSINGS = {
     "ss_1v7_70c": ("ss_cold", ("vdd=1.7", "temp=70")),
@@ -72,25 +73,30 @@ def passive_run(bench, corner, level, name):
     folders = run_folders(bench, corner)
     if not folders:
         return 1, text + f"\nno run of {bench} at {corner} in build/signoff"
+    missing = [str(runs) for runs in folders
+               if not ((runs / "header.spice").is_file() and (runs / "cells.spice").is_file())]
+    if missing:
+        return 1, text + "\nno header or netlist in " + ", ".join(missing)
     corner_vdd, corner_temp = {"ss_cold": ("1.7", "0"), "ff_hot": ("1.9", "70")}[corner]
-    outputs, failed = [], 0
-    for runs in folders:
-        header, netlist = runs / "header.spice", runs / "cells.spice"
-        if not (header.is_file() and netlist.is_file()):
-            return 1, text + f"\nno header or netlist in {runs}"
+
+    def one(runs):
         folder = OUT / name / bench / runs.name
         shutil.rmtree(folder, ignore_errors=True)
         folder.mkdir(parents=True)
-        (folder / "header.spice").write_text(swap_passives(header.read_text(), level))
-        shutil.copy(netlist, folder / "cells.spice")
+        (folder / "header.spice").write_text(swap_passives((runs / "header.spice").read_text(), level))
+        shutil.copy(runs / "cells.spice", folder / "cells.spice")
         env = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
                    SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder),
                    SIGNOFF_CORNER=name, SIGNOFF_PROCESS=corner[:2], SIGNOFF_VDD=corner_vdd,
                    SIGNOFF_TEMP=corner_temp)
-        result = subprocess.run([sys.executable, f"benches/{bench}.py"], cwd=ROOT, env=env,
-                                capture_output=True, text=True)
-        failed += result.returncode != 0
-        outputs.append(f"# {runs.name}\n" + result.stdout + result.stderr)
+        return subprocess.run([sys.executable, f"benches/{bench}.py"], cwd=ROOT, env=env,
+                              capture_output=True, text=True)
+
+    # mismatch samples run side by side, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=SAMPLE_WORKERS) as pool:
+        results = list(pool.map(one, folders))
+    failed = sum(result.returncode != 0 for result in results)
+    outputs = [f"# {runs.name}\n" + result.stdout + result.stderr for runs, result in zip(folders, results)]
     if len(folders) > 1:
         outputs += sample_statistics("\n".join(outputs))
     return (1 if failed else 0), "\n".join(outputs)

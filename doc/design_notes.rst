@@ -471,3 +471,28 @@ says otherwise.
        130 ns idle window found no time point inside it, and the trim
        search failed.
      - The ramp runs step at most 50 ns, so the window holds two points.
+   * - 51
+     - comparator layout
+     - The model bench found the comparator's delay growing with the code,
+       from 24.95 counts at the reset decision to 28.24 at 490 codes (tt,
+       extracted comparator of commit ba9bb36), a gain error of about
+       +0.67 %. The held vbn_h followed the column line through 0.59 fF of
+       wiring between the col wire and the long vbn_h riser under the
+       dummy column, and fell 0.49 mV for a 143 mV column step. Deleting
+       that one capacitor from the netlist gave 24.90 counts and the code
+       back from 493 to 490.
+     - A vss met2 shield runs between the two wires and is tied to the
+       plate in the gaps between MIM rows. The extraction gives 0.04 fF
+       from col to vbn_h.
+   * - 52
+     - benches
+     - After note 48 the sign-off run still took 34.5 minutes on 8 cores,
+       with other work on the machine. Of its 180 trim searches, the
+       offset and ramp_slope benches ran the same 60 mismatch samples at
+       ss_cold and ff_hot, and four benches the same nominal search at
+       each corner. Every trial ran to a fixed stop time sized for the
+       slowest code.
+     - A trim search is run once for every deck and netlist (keyed by
+       their text without comments) and kept under build/cache/, and the
+       other benches wait for it and copy its log. Every ramp run stops
+       once the ramp passes the fitted span.

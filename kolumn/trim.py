@@ -24,22 +24,25 @@ def bit_params(code):
 
 
 def search_control(target, low_level, high_level, stop, node="ramp", step="2n", start=0.0,
-                   max_step=None):
+                   max_step=None, stop_level=None):
     """.control lines of a search for the code nearest the target slope.
 
     The slope is B + code units of current into a fixed load, so it is linear
     in the code. Codes 16 and 48 give the line, the code it predicts is
     measured, and then its neighbours one at a time toward the target until
     the target lies between two measured codes. Every trial is printed for
-    the choice outside ngspice. State passes between the runs as variables,
+    the choice outside ngspice. A run given stop_level ends once the node
+    passes it. State passes between the runs as variables,
     because vectors stay in their own plots. Crossings are taken from start
     on, so a kick before the ramp runs is not measured.
     """
     quarter, three_quarters = TRIM_CODES // 4, 3 * TRIM_CODES // 4
 
     def trial(indent=""):
-        tran = f"tran {step} {stop}" + (f" 0 {max_step}" if max_step else "")
-        lines = [*_apply_code(), tran, *_measure(node, low_level, high_level, start),
+        tran = [f"tran {step} {stop}" + (f" 0 {max_step}" if max_step else "")]
+        if stop_level is not None:
+            tran = [f"stop when v({node}) > {stop_level!r}", *tran, "delete all"]
+        lines = [*_apply_code(), *tran, *_measure(node, low_level, high_level, start),
                  "echo trim_trial $code $&slope", 'set slope = "$&slope"']
         return [indent + line for line in lines]
 

@@ -323,6 +323,13 @@ Y_UNDER = Y_BAND - 2.2
 box("met2", X_VBN_H - WIRE2 / 2, above["vbn_h"], X_VBN_H + WIRE2 / 2, Y_UNDER + 0.16)
 box("met2", X_VBC_H - WIRE2 / 2, above["vbc_h"], X_VBC_H + WIRE2 / 2, Y_BAND + 1.0)
 
+# vss shield between the col wire and the vbn_h riser, tied to the plate in
+# the gaps between MIM rows; without it vbn_h followed the column by 0.59 fF
+X_SHIELD = 4.0
+box("met2", X_SHIELD - WIRE2 / 2, above["vbc_h"] + 0.5, X_SHIELD + WIRE2 / 2, ROW_Y[3] + UNIT)
+for y in ROW_Y[:4]:
+    via23(X_SHIELD, y + UNIT + GAP / 2)
+
 
 # ------------------------------------------------------------------------------
 # First stage and clamps
