@@ -174,11 +174,11 @@ The repository is laid out as follows.
 |---|---|
 | cells/ | One SPICE subcircuit a block: pixel_sf, pixel_bias, comparator, ramp_generator, bias |
 | layout/ | The comparator's layout script and the script that draws its picture |
-| rtl/ | timing_generator and column_capture, synthesisable SystemVerilog |
-| benches/ | Python command benches, the array fixture (benchlib.py), bench models (one column of the array, floating diffusion, column line, ramp line, next stage, the comparator's lines when it is judged alone) and the d_cosim wrapper |
-| kolumn/ | Noise estimator, ramp and conversion measurements, trim search |
+| rtl/ | timing_generator, column_capture and adc_logic (the sequencer, a capture slice for each column and the word readout), synthesisable SystemVerilog |
+| benches/ | Python command benches, the array fixture (benchlib.py), bench models (one column of the array, floating diffusion, column line, ramp line, next stage, the comparator's lines when it is judged alone), the d_cosim wrapper and the logic's Icarus testbenches |
+| kolumn/ | Noise estimator, ramp and conversion measurements, trim search, behavioural model |
 | signoff/ | The locked limits, the configuration and the pending list |
-| tests/ | pytest tests, the directed capture test and the planted faults |
+| tests/ | pytest tests, the directed capture test, the logic bench's vectors and the model's test parameters with their generators, and the planted faults |
 | doc/ | Design review, design notes, the corner crossings and the layout picture |
 
 The tools are ngspice 45 with its Icarus bridge, Icarus Verilog 13, Python 3.11
