@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: sim test layout check crossings pending clean
+.PHONY: sim test layout check crossings plots pending clean
 
 # whole column at one corner
 sim:
@@ -39,6 +39,11 @@ check: test layout
 # shortest bench of each block at the corner crossings, outside CI
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# datasheet curves from the last sign-off run, outside CI (needs matplotlib)
+plots:
+	$(PYTHON) doc/plot_curves.py
+	$(PYTHON_EXE) layout/plot.py build/layout/comparator.gds doc/plots/comparator_layout.png
 
 pending:
 	@echo "== signoff/pending =="

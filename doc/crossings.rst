@@ -55,7 +55,9 @@ The table below gives the figures of ``make crossings`` on a copy of the
 tree whose cells, layout and benches are those of commit ba9bb36 (the
 comparator extracted from its layout, the other blocks from their
 schematics, the array in place). The offset bench at the passive crossings
-ran afterwards, with the script's samples run side by side. Every figure that was measured meets its limit
+ran afterwards, with the script's samples run side by side, on the tree of
+commit c0e3bb3, whose comparator layout adds a vss shield between the col
+wire and the held vbn riser. Every figure that was measured meets its limit
 (trim range 15 %, phase margin 60 deg, power-up wait 50 us, noise 500 uV,
 offset sigma 2 mV, reset crossing mean -/+ 3 sigma within 6.83 to 56.17
 counts, code error 2 LSB, array shift 0.5 LSB, follower gain 0.75). The
@@ -99,14 +101,14 @@ noise stretch goal of 350 uV is missed at ss_1v7_70c and ff_1v7_70c.
      - 0.73
      - 0.63
      - 0.55
-     - OFFSET_SS
-     - OFFSET_FF
+     - 0.77
+     - 0.56
    * - Reset crossing, mean -/+ 3 sigma (counts)
      - 17.8 to 33.1
      - 16.9 to 30.4
      - 16.4 to 28.1
-     - CROSS_SS
-     - CROSS_FF
+     - 17.8 to 34.3
+     - 16.7 to 27.3
    * - Pixel noise, estimate (uV rms)
      - 373
      - 368

@@ -107,8 +107,13 @@ or run that covers it in this project.
      - adc_logic carries the five controls and an overflow and early flag
        with each data word, and its logic bench's model responds to the
        controls.
-     - Not built yet; the rule stands in the pending list under
-       ``adc_logic``.
+     - rtl/adc_logic.sv carries px_rst, px_tx, az, bs, ramp_rst and
+       ramp_run, and each word leaves with its column, overflow and early
+       flags and valid. The logic bench (``logic_bench``) raises each
+       column's comparator from the model's edge times after the logic's
+       own ramp_run edges and checks every word, 120 conversions with both
+       windows, early, overflow and a reset overflow among them, and the
+       reset test (``logic_reset``) checks every output bit for unknowns.
 
 2. Review of the first whole column
 ===================================

@@ -1,0 +1,419 @@
+.. ============================================================================
+.. datasheet.rst
+.. Datasheet of the single-slope ADC column
+.. ============================================================================
+
+=====================================
+kolumn-slope ADC column datasheet
+=====================================
+
+1. Description
+==============
+
+kolumn-slope is a 10-bit single-slope ADC column for a low-power
+capsule-endoscope image sensor on SKY130 (sky130A). It runs from 1.7 to 1.9 V
+and 0 to 70 C with a 100 MHz counter clock and a 1 uA reference current.
+Each column holds a 4T pixel source follower with its cascoded NMOS sink, an
+auto-zeroed single-ended comparator and comparator-clocked capture
+registers. A trimmed ramp generator, a bias block and the timing generator
+are shared by 320 columns. The pixel output reaches the comparator input
+through C_C and the ramp through C_R (C_C/C_R = 2), so the 600 mV ramp span
+gives 0.293 mV per code at the pixel output. Digital CDS subtracts the reset
+conversion from the signal conversion, in a 128-count or a 1024-count
+signal window.
+
+The comparator samples its load bias under bs and holds it through both
+conversions, and its first-stage output is clamped on both sides, so a
+decision reaches neither the bias lines nor the ramp's load by more than a
+fraction of an LSB. The ramp generator integrates on about 81 pF, four
+fifths of the ramp's load, and a 6-bit trim sets its slope at each die.
+The curves in this datasheet are drawn by doc/plot_curves.py (``make
+plots``) from the run folders of the sign-off run named in section 4, and
+the layout picture by layout/plot.py from the built GDS.
+
+.. code-block:: text
+
+            shared by 320 columns                              one column
+  iref --> [ bias ] --vbn_px,vbc_px--------------------------> [ pixel_bias ]
+              |     --vbn_cmp,vbc_cmp--------------------+            |
+              +--iramp--> [ ramp_generator ] --ramp--+   |            |
+                          trim0..5 rst run           |   v  (held under bs)
+  fd --> [ pixel_sf ] --col--------------------------+---------------+
+                                                     |  C_C       C_R|
+                                                     +--||--+--||--ramp
+                                                            vin
+                                                     [ comparator ] --out--> cmp
+  clk --> [ adc_logic: timing_generator, column_capture per column, readout ] --> data
+
+2. Pins
+=======
+
+The analog blocks are SPICE subcircuits under cells/, and the logic is
+synthesisable SystemVerilog under rtl/. Their ports are as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Block
+     - Ports
+     - Use
+   * - pixel_sf
+     - fd sel col vdd vss
+     - follower of the floating diffusion onto the column line
+   * - pixel_bias
+     - col vbn vbc vss
+     - cascoded 2 uA sink on the column line
+   * - comparator
+     - col ramp az bs vbn vbc out vdd vss
+     - auto-zeroed comparator with its held load bias
+   * - ramp_generator
+     - iref trim0..trim5 rst run ramp vdd vss
+     - trimmed ramp, shared
+   * - bias
+     - iref vbn_px vbc_px vbn_cmp vbc_cmp iramp vdd vss
+     - bias lines and the ramp reference, shared
+   * - adc_logic
+     - clk rst_n start window trim_in[5:0] cmp[N-1:0] px_rst px_tx az bs
+       ramp_rst ramp_run trim[5:0] data[10:0] overflow early valid column
+     - sequencer, one capture slice a column, word readout
+
+A data word is the signed 11-bit code N_sig - N_rst of the column named by
+column, read out one word a clock after each conversion. early is set where
+the comparator was already high as a window opened (that window reads 0),
+and overflow where no edge came (that window reads its last count). A reset
+window that overflows gives code 1023 with overflow.
+
+3. Sequence
+===========
+
+One conversion cycle runs as follows, in counts of 10 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 60
+
+   * - Phase
+     - Counts
+     - Signals
+   * - Pixel reset
+     - 50
+     - px_rst, az, bs and ramp_rst high
+   * - Ramp pre-run
+     - 32
+     - px_rst and ramp_rst low, ramp_run high
+   * - Auto-zero settle
+     - 20
+     - ramp_run low, bs low 16 counts before az, az low 4 counts before the end
+   * - Ramp reset
+     - 40
+     - ramp_rst high
+   * - Lead-in
+     - 32
+     - ramp_run high, counter at 0
+   * - Reset conversion
+     - 64
+     - N_rst captured
+   * - Transfer
+     - 50
+     - ramp_run low, px_tx high
+   * - Ramp reset
+     - 40
+     - ramp_rst high
+   * - Lead-in
+     - 32
+     - ramp_run high, counter at 0
+   * - Signal conversion
+     - 128 or 1024
+     - N_sig captured
+   * - End
+     - 10
+     - code valid
+
+A cycle is 498 counts (4.98 us), or 1394 counts with the 1024-count window.
+The first conversion must start no earlier than 50 us after the supplies and
+the reference current are up.
+
+4. Electrical characteristics
+=============================
+
+The table below gives every row of the specification with its limit and its
+worst figure over the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, passives
+high) and ff_hot (1.9 V, 70 C, passives low). Every figure comes from
+``signoff run signoff/adc.toml`` on commit e06e6e5, run by .ci/run on a clean
+clone. "Extracted" means the comparator was simulated from its extracted
+layout and the other blocks from their schematics, with the column inside
+its array; "model" means the behavioural model with its parameters from that
+run's block simulations; "Icarus" means the logic alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 16 12 18
+
+   * - Row
+     - Limit
+     - Worst (corner)
+     - Source
+     - Status
+   * - Code error, dark and low light (LSB)
+     - within 2
+     - 1.04 (ff_hot)
+     - extracted
+     - met
+   * - Random noise at the pixel output (uV rms)
+     - 500
+     - 368 (ff_hot)
+     - extracted, estimate
+     - met
+   * - Same, stretch goal (uV rms)
+     - 350
+     - 368 (ff_hot)
+     - extracted, estimate
+     - missed
+   * - Column offset sigma (mV)
+     - 2
+     - 0.65 (tt, 30 samples)
+     - extracted
+     - met
+   * - Trimmed slope error over supply and temperature (%)
+     - within 0.5
+     - -0.30 (ff_hot, 0 C, 1.7 V)
+     - schematic
+     - met
+   * - Trim range up and down (%)
+     - 15
+     - 19.2 and 19.9
+     - schematic
+     - met
+   * - Ramp INL over 600 mV (LSB)
+     - 0.5
+     - 0.544 (ff_hot)
+     - extracted
+     - missed
+   * - Auto-zero phase margin (deg)
+     - 60
+     - 90.2 (ff_hot)
+     - extracted
+     - met
+   * - Column power (uW)
+     - 15
+     - 8.23 (tt)
+     - extracted
+     - met
+   * - Ramp generator power (uW)
+     - 20
+     - 13.1 (tt)
+     - schematic
+     - met
+   * - Counter power (uW)
+     - reported
+     - not built
+     -
+     - open
+   * - Model less transistor codes (LSB)
+     - within 1
+     - -2 (tt)
+     - model, extracted
+     - missed
+   * - Converter INL, 1024-count window (LSB)
+     - 1, goal
+     - 1.57 (ff_hot)
+     - model
+     - missed
+   * - Logic bench mismatches
+     - 0
+     - 0 of 120 conversions
+     - Icarus
+     - met
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - Icarus
+     - met
+   * - Logic flow: routing, period, derate, slacks
+     - 0, 10 ns, 5 %, 0 ns
+     - not built
+     -
+     - open
+
+The project's own rows, from the design review, are met on the same run:
+follower gain 0.887 at least, array shift within -0.34 and 0.20 LSB,
+trimmed slope error of every mismatch sample within -0.37 and 0.34 %,
+offset sigma at most 0.66 mV at every corner, reset crossing mean -/+ 3
+sigma within 16.5 and 31.4 counts, power-up settling at most 33.2 us, and an
+above-reset pixel read as early.
+
+5. Noise
+========
+
+The noise bench estimates the random noise at the pixel output from two
+.noise spectra, the column's at its operating point and the comparator's at
+its decision point, and the comparator's fitted white level, flicker corner
+and cut-off. The table below gives its figures from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Pixel noise with digital CDS (uV rms)
+     - 341
+     - 313
+     - 368
+   * - Same without digital CDS (uV rms)
+     - 521
+     - 468
+     - 585
+   * - Row noise from the shared blocks (uV rms)
+     - 60
+     - 58
+     - 63
+   * - Bias block's share of the pixel noise (%)
+     - 3.1
+     - 3.4
+     - 2.9
+   * - Ramp noise at the pixel output (uV rms)
+     - 3.9
+     - 3.6
+     - 4.1
+   * - Comparator white level at the decision (nV/rtHz)
+     - 51
+     - 47
+     - 58
+   * - Comparator flicker corner (kHz)
+     - 184
+     - 213
+     - 154
+   * - Comparator cut-off at the decision (MHz)
+     - 4.6
+     - 4.6
+     - 4.2
+
+The bench does not break the pixel noise down further by device.
+
+6. Offset
+=========
+
+The offset is the ramp's travel between auto-zero and the column's reset
+decision, referred to the pixel output, over 30 mismatch samples, each at
+its own trim code. Digital CDS removes it from the code. Its sigma and the
+reset crossing it sets are as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Offset mean and sigma (mV)
+     - 7.00 and 0.65
+     - 7.40 and 0.66
+     - 6.45 and 0.61
+   * - Reset crossing mean and sigma (counts)
+     - 23.9 and 2.3
+     - 24.4 and 2.3
+     - 22.9 and 2.1
+
+The offset limit of 2 mV is 6.83 counts, so a mean less three sigmas of at
+least 6.83 counts, and a mean plus three sigmas of at most 56.17, keep four
+limit sigmas inside the 64-count reset window.
+
+7. Trim
+=======
+
+The trim adds code units of current to a fixed base, so the slope is linear
+in the code. The trim search picks the code nearest the target slope of
+58.59 V/ms at 27 C and 1.8 V for the corner's process. The table below gives
+the slopes at the ends and the middle of the range, and the chosen code with
+the codes left at each end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Slope at code 0, 32 and 63 (V/ms)
+     - 46.0, 57.4, 68.5
+     - 41.0, 51.2, 61.0
+     - 52.0, 64.9, 77.4
+   * - Chosen code, nominal
+     - 35
+     - 55
+     - 16
+   * - Codes left below and above, nominal
+     - 35 and 28
+     - 55 and 8
+     - 16 and 47
+   * - Chosen codes, 30 mismatch samples
+     -
+     - 54 to 57
+     - 15 to 17
+   * - Untrimmed slope error at code 32, own supply and temperature, tt at 0 C (%)
+     - -2.0
+     - -12.7
+     - +10.7
+
+The trim law departs from a straight line by at most 0.0012 % (model
+bench), and the trimmed slope stays within -0.30 and -0.16 % over 1.7 to 1.9
+V and 0 to 70 C.
+
+.. image:: plots/trim_law.png
+
+8. Supply and power-up
+======================
+
+The first stage refers its input to the column supply, so a supply step
+between the two decisions moves the code by 4.77 to 4.89 LSB per mV. To
+keep that share of the code noise under 0.5 LSB rms, the column supply's
+noise between the decisions (about 2 us apart) must stay below about 0.1 mV
+rms. After power-up the bias lines and the ramp reference settle within
+33.2 us at every corner, so the first conversion must start no earlier than
+50 us after the supplies and the reference current are up.
+
+9. Transfer and linearity
+=========================
+
+The full-range transfer in the 1024-count window comes from the behavioural
+model, with its parameters from the block simulations of the same run. Its
+INL against the best-fit line is 0.50 LSB at tt, 0.47 at ss_cold and 1.57
+at ff_hot, where the model's own ramp record carries 2.33 LSB of INL against
+0.54 in the INL bench; that difference is not explained yet. On transistors,
+an input of about 880 codes in the long window reads within 0.51 and 1.82
+LSB of its expected code.
+
+.. image:: plots/model_transfer.png
+
+The ramp's own deviation from its best-fit line, from the INL bench, is
+below. Its first 30 counts sit up to half an LSB high, because the ramp
+falls behind as the whole array decides at its reset level.
+
+.. image:: plots/ramp_inl.png
+
+10. Layout
+==========
+
+The comparator is a column strip 20.61 um wide and 74.20 um tall (1529.3
+um2), drawn by layout/comparator.py. col and ramp enter at the bottom edge
+and out leaves at the top, and the supplies and bias lines cross on metal 3,
+so columns abut. C_C and C_R are three MIM units in a C, R, C column inside a
+ring of twelve dummy units. It passes the kit's KLayout deck and Magic's full
+rules with no error and matches its schematic.
+
+.. image:: plots/comparator_layout.png
+
+11. Logic
+=========
+
+adc_logic holds the timing generator, one capture slice a column and the
+word readout. Its logic bench checked 120 conversions of 8 columns against
+the model with no mismatch, and its reset test found no unknown output. The
+stock OpenROAD flow, its area and timing, and the counter power are not
+built yet.

@@ -10,7 +10,7 @@ image sensor on SKY130 (sky130A). It runs from 1.7 to 1.9 V and 0 to 70 C with a
 100 MHz counter clock and a 1 uA reference current from the system. Each column
 holds a 4T pixel source follower with a cascoded NMOS current sink, an
 auto-zeroed single-ended comparator whose first-stage bandwidth is limited by
-C_bw, and comparator-clocked capture registers. A ramp generator, a bias block
+the capacitance of its output node, and comparator-clocked capture registers. A ramp generator, a bias block
 and the timing generator are shared by 320 columns. The pixel output reaches the
 comparator input through C_C and the ramp through C_R (C_C/C_R = 2), so the ramp
 span of 600 mV gives 0.293 mV per code at the pixel output. Digital CDS
@@ -41,6 +41,7 @@ mismatch.
                                                             vin
                                                      [ comparator ] --out--> [ column_capture ] --> code
   clk --> [ timing_generator ] --px_rst px_tx az bs ramp_rst ramp_run, count_gray[9:0], windows -->
+          (adc_logic: timing_generator, one column_capture a column, word readout)
 ```
 
 The sequence is that of the architecture with three changes, made so that
@@ -54,60 +55,68 @@ in the plan). A cycle is 498 counts (4.98 us), or 1394 counts with the
 ## 2. Results
 
 The table below gives the figures of `signoff run signoff/adc.toml`, run by
-.ci/run on a clean clone of commit 0494bba with an empty HOME (report in
+.ci/run on a clean clone of commit e06e6e5 with an empty HOME (report in
 build/signoff/adc/report.json, per-corner logs beside it). The comparator is
 simulated from its extracted layout (Magic, wiring capacitance), and the
 pixel follower, the pixel sink, the ramp generator and the bias block from
 their schematics with junction areas; signoff's table calls every row "on the
 schematic" for that reason. The column sits inside its array (the other 319
 columns as an m copy sharing the ramp, the bias lines and the 1 ohm supply
-feeds). The noise figures are estimates from .noise spectra.
+feeds). The noise figures are estimates from .noise spectra, and the model
+figures come from the behavioural model with its parameters from that run's
+block simulations.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Code error, 0, 24 and 64 codes, flat and contrasting rows, two cycles (LSB) | within 2 | -0.79 to 0.99 | -0.53 to 0.69 | -0.77 to 1.04 |
-| Array shift, contrasting row less flat row (LSB) | within 0.5 | -0.31 to 0.07 | -0.38 to -0.16 | -0.19 to 0.499 |
-| Random noise at the pixel output, estimate (uV rms) | 500 | 333 | 299 | 361 |
+| Code error, 0, 24 and 64 codes, flat and contrasting rows, two cycles (LSB) | within 2 | -0.67 to 0.97 | -0.53 to 0.68 | 0.06 to 1.04 |
+| Array shift, contrasting row less flat row (LSB) | within 0.5 | -0.25 to 0.08 | -0.34 to 0.11 | -0.12 to 0.20 |
+| Random noise at the pixel output, estimate (uV rms) | 500 | 341 | 313 | 368 |
 | Row noise from the shared blocks, estimate (uV rms) | reported | 60 | 58 | 63 |
-| Column offset sigma, 30 samples (mV) | 2 | 0.64 | 0.65 | 0.59 |
-| Reset crossing, mean -/+ 3 sigma of 30 samples (counts) | 6.83 to 56.17 | 17.8 to 31.4 | 17.7 to 31.2 | 17.7 to 30.2 |
-| Trimmed slope error over 1.7 to 1.9 V and 0 to 70 C (%) | within 0.5 | -0.21 to -0.16 | -0.24 to -0.20 | -0.29 to -0.25 |
+| Column offset sigma, 30 samples (mV) | 2 | 0.65 | 0.66 | 0.61 |
+| Reset crossing, mean -/+ 3 sigma of 30 samples (counts) | 6.83 to 56.17 | 17.0 to 30.8 | 17.5 to 31.4 | 16.5 to 29.3 |
+| Trimmed slope error over 1.7 to 1.9 V and 0 to 70 C (%) | within 0.5 | -0.21 to -0.16 | -0.25 to -0.20 | -0.30 to -0.25 |
 | Same, 30 mismatch samples each with its own trim (%) | within 0.5 | | -0.32 to 0.31 | -0.37 to 0.34 |
 | Trim range up and down (%) | 15 | 19.2 and 19.9 | 19.2 and 19.9 | 19.2 and 19.9 |
-| Ramp INL over 600 mV (LSB) | 0.5 | 0.59 | 0.40 | 0.83 |
-| Slope change, decided against undecided array (%) | reported | 0.066 | 0.063 | 0.068 |
-| Auto-zero loop phase margin in the array (deg) | 60 | 91.1 | 91.4 | 90.2 |
+| Ramp INL over 600 mV (LSB) | 0.5 | 0.536 | 0.503 | 0.544 |
+| Slope change, decided against undecided array (%) | reported | 0.066 | 0.062 | 0.069 |
+| Auto-zero loop phase margin in the array (deg) | 60 | 91.1 | 91.3 | 90.2 |
 | Follower gain over the transfer | 0.75 | 0.890 to 0.894 | 0.887 to 0.890 | 0.893 to 0.899 |
-| Bias lines and ramp reference settled after power-up (us) | 50 | 30.9 | 32.0 | 30.7 |
-| Column power (uW) | 15 | 8.22 | | |
+| Bias lines and ramp reference settled after power-up (us) | 50 | 31.3 | 33.2 | 31.1 |
+| Column power (uW) | 15 | 8.23 | | |
 | Ramp generator power (uW) | 20 | 13.1 | | |
 | Bias block power, shared (uW) | reported | 8.3 | | |
-| Code shift per mV of column supply (LSB/mV) | reported | 4.87 | 4.75 | 4.80 |
-| Comparator delay as the bench times it (counts) | reported | 25.3 | 24.3 | 26.3 |
-| Full-range input (about 880 codes), error (LSB) | reported | 6.6 to 7.3 | 5.0 to 6.8 | 6.4 to 6.5 |
-| Full-range shift, dark row less flat row (LSB) | goal 1 | -0.52 | -0.87 | 0.19 |
+| Code shift per mV of column supply (LSB/mV) | reported | 4.89 | 4.77 | 4.81 |
+| Comparator delay as the bench times it (counts) | reported | 24.9 to 25.0 | 24.2 | 25.9 to 26.0 |
+| Full-range input (about 880 codes), error (LSB) | reported | 0.59 to 1.33 | 1.04 to 1.82 | 0.51 to 1.38 |
+| Full-range shift, dark row less flat row (LSB) | goal 1 | -0.44 | -0.22 | -0.07 |
+| Model less transistor codes, 12 to 500 codes (LSB) | within 1 | -2 to 0 | -1 to 0 | -1 to 0 |
+| Converter INL over the 1024-count window, model (LSB) | goal 1 | 0.50 | 0.47 | 1.57 |
+| Logic bench mismatches, of 120 conversions | 0 | 0 | | |
+| Unknown logic outputs after reset | 0 | 0 | | |
 
 The drawn comparator alone (`signoff run signoff/comparator.toml`, the same
 run) passes its drawn checks (the kit's KLayout deck and Magic's full rules
 with no error, LVS match, extraction) and its own row, the auto-zero phase
-margin with the comparator's lines from a bench model: 89.8 to 91.3 deg.
+margin with the comparator's lines from a bench model.
 
-One row of the specification is missed on this run. Ramp INL reads 0.59
-and 0.83 LSB at tt and ff_hot (0.33 and 0.43 on the schematic of commit
-9ddf046, before the comparator was drawn). The schematic of the same commit
-reads 0.43 LSB at ff_hot with or without the output-stage keeper, so the rise
-comes with the drawn comparator; its cause is not yet found, and the row
-stands in signoff/pending. The noise stretch goal of 350 uV is missed at
-ff_hot (361 uV). The array
-shift meets its limit at ff_hot by less than 0.001 LSB. The comparator delay
-that the conversion bench prints is timed from the input back at its
-auto-zero level before az falls, so it holds the auto-zero release step as
-well; the reset crossing that the delay budget protects sits at count 23 to
-24 and is held by the row reset_window_margin. The locked offset row is
-judged at tt and the project's row offset_sigma_corners at every corner.
-Power is judged at tt only. The behavioural model, the logic bench, the
-logic reset test, the logic flow and the counter power are not built yet,
-and their rows stand in signoff/pending.
+Two rows of the specification are missed on this run, and both stand in
+signoff/pending. Ramp INL reads 0.50 to 0.54 LSB: the ramp falls about half
+an LSB behind as the whole array decides at its reset level, through the
+Miller charge of each comparator's first stage, and a bow of 0.16 LSB comes
+from the decided array's input capacitance along the span (design notes 46).
+The model differs from the transistors by 2 codes at 500 codes in the long
+window at tt, because it holds one follower gain for every amplitude and
+takes the decided row's ramp profile, with that row's own decision kick,
+for every input. The noise stretch goal of 350 uV is missed at ff_hot (368
+uV), and the model's converter INL goal at ff_hot (1.57 LSB), where the
+model bench's own ramp record reads 2.33 LSB of INL against 0.54 in the INL
+bench; that difference is not explained yet. The comparator delay that the
+conversion bench prints is timed from the input back at its auto-zero level
+before az falls, and the row reset_window_margin holds the reset crossing
+that a delay budget would protect (design review D5). The locked offset row
+is judged at tt and the project's row offset_sigma_corners at every corner.
+Power is judged at tt only. The logic flow and the counter power are not
+built yet, and their rows stand in signoff/pending.
 
 The first conversion must start no earlier than 50 us after the supplies and
 the reference current are up, which the row power_up_wait holds against the
@@ -143,7 +152,9 @@ shows the strip with its bottom edge down.
 ## 4. Commands
 
 `make sim` runs the whole column in its array at the typical corner (the
-conversion bench) and prints its codes. `make layout` draws the comparator. `make check` is the test command: it
+conversion bench) and prints its codes. `make layout` draws the comparator.
+`make plots` draws the datasheet's curves (doc/datasheet.rst) from the last
+sign-off run's folders, with matplotlib, outside CI. `make check` is the test command: it
 runs the Python and Icarus tests, then `signoff run` whole on each
 configuration in signoff/, and prints signoff/pending. `.ci/run` installs what
 the project uses and runs `make check`. `make crossings` runs the shortest
@@ -155,16 +166,16 @@ build/crossings/summary.md; doc/crossings.rst keeps its results.
 
 `signoff` is a tool the project needs; it is installed on the project's
 machines and is not part of this repository. Only a run that ends in
-SIGNOFF PASS is signed off. In the run of .ci/run on commit 0494bba (73
-minutes on 8 cores), signoff/comparator.toml ended in SIGNOFF PASS and
-signoff/adc.toml in SIGNOFF FAIL: the ramp INL row was missed, and the
-planted fault held_bias_on_lines stopped the conversion bench at tt and
-ff_hot instead of moving the array shift there (at ss_cold it read +6.5 to
--13.6 LSB). Both now stand in signoff/pending with the rows of the parts not
-built yet, which makes the expected verdict of signoff/adc.toml SIGNOFF
-OPEN. The commits after 0494bba change only signoff/pending, the documents,
-two comments in benches/benchlib.py and the conversion bench's message for a
-waveform it can't read, so that verdict is not shown by a run.
+SIGNOFF PASS is signed off. In the run of .ci/run on commit e06e6e5 (21
+minutes on 8 cores, with other work on the machine), the tests passed (141),
+signoff/comparator.toml ended in SIGNOFF PASS and signoff/adc.toml in
+SIGNOFF OPEN: what failed is the ramp INL row, the model agreement row and
+the rows of the logic flow, all on signoff/pending, and the three planted
+faults were caught (the trim fault by the trim range, the held bias wired
+onto the lines by the array shift at every corner, two Gray bits swapped by
+the logic bench). The commits after e06e6e5 change only documents,
+signoff/pending, the plots and their script, and the Makefile's plots
+target, so that verdict is not shown by a run.
 
 ## 6. Contents
 
@@ -179,7 +190,7 @@ The repository is laid out as follows.
 | kolumn/ | Noise estimator, ramp and conversion measurements, trim search, behavioural model |
 | signoff/ | The locked limits, the configuration and the pending list |
 | tests/ | pytest tests, the directed capture test, the logic bench's vectors and the model's test parameters with their generators, and the planted faults |
-| doc/ | Design review, design notes, the corner crossings and the layout picture |
+| doc/ | Datasheet, design review, design notes, the corner crossings, and the plots with the script that draws the curves |
 
 The tools are ngspice 45 with its Icarus bridge, Icarus Verilog 13, Python 3.11
 with NumPy 2 and pytest, and the sky130A kit in $PDK_ROOT.
