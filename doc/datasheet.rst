@@ -236,7 +236,10 @@ run's block simulations; "Icarus" means the logic alone.
      -
      - open
 
-The project's own rows, from the design review, are met on the same run:
+The project's row on the trim law, which the model's slope table assumes
+straight between the codes it measures, reads at most 0.0012 % against its
+0.05 % bound. The project's own rows from the design review are met on the
+same run:
 follower gain 0.887 at least, array shift within -0.34 and 0.20 LSB,
 trimmed slope error of every mismatch sample within -0.37 and 0.34 %,
 offset sigma at most 0.66 mV at every corner, reset crossing mean -/+ 3

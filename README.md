@@ -91,6 +91,7 @@ block simulations.
 | Full-range shift, dark row less flat row (LSB) | goal 1 | -0.44 | -0.22 | -0.07 |
 | Model less transistor codes, 12 to 500 codes (LSB) | within 1 | -2 to 0 | -1 to 0 | -1 to 0 |
 | Converter INL over the 1024-count window, model (LSB) | goal 1 | 0.50 | 0.47 | 1.57 |
+| Trim law's departure from a straight line through codes 0, 16, 32, 48 and 63 (%) | 0.05 | 0.0005 | 0.0003 | 0.0012 |
 | Logic bench mismatches, of 120 conversions | 0 | 0 | | |
 | Unknown logic outputs after reset | 0 | 0 | | |
 
