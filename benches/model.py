@@ -32,11 +32,11 @@ SLOPE_PROBES  = {"ramp": "ramp_far"}
 UNDECIDED_TX  = -0.55
 UNDECIDED     = {"ramp": "ramp_far", "cmp_array": "cmp_array"}
 
-# follower swept from above its reset level through full scale; the gain is
-# taken over a low-light fall from the level it resets to
+# follower swept from above its reset level through full scale; its gain
+# and the gain's droop are fitted over the fall from the level it resets to
 FOLLOWER_SPAN = (0.05, -0.45)
 FOLLOWER_STEP = 5e-3
-FOLLOWER_FALL = 0.02
+FOLLOWER_LAW  = 0.35          # fitted fall, a little beyond full scale
 
 # inputs against transistors, none of them the conversion bench's: column
 # and row in codes, and the window
@@ -215,8 +215,12 @@ def undecided_line(time, waves, vdd):
 # Follower
 # ------------------------------------------------------------------------------
 
-def follower_gain(path, fd_reset, fd_fall):
-    """Column fall over fd fall, from fd_reset down by fd_fall, on the swept transfer."""
+def follower_law(path, fd_reset, fd_fall):
+    """Small-step gain and its droop per volt, from the swept transfer below fd_reset.
+
+    The column's fall over the floating diffusion's fall f is fitted as
+    g (f - k f^2 / 2) by least squares from 0 to fd_fall.
+    """
     rows = measure.read_wrdata(path)
     fd, col = rows[::-1, 0], rows[::-1, 1]
     if not fd_fall > 0:
@@ -224,10 +228,16 @@ def follower_gain(path, fd_reset, fd_fall):
     if np.any(np.diff(fd) <= 0) or not (fd[0] <= fd_reset - fd_fall and fd_reset <= fd[-1]):
         raise measure.MeasureError(f"follower: the sweep does not cover {fd_reset - fd_fall:.4g} "
                                    f"to {fd_reset:.4g} V")
-    gain = (np.interp(fd_reset, fd, col) - np.interp(fd_reset - fd_fall, fd, col)) / fd_fall
-    if not gain > 0:
-        raise measure.MeasureError(f"follower: gain of {gain:.4g}")
-    return float(gain)
+    fall = fd_reset - fd
+    inside = (fall >= 0) & (fall <= fd_fall + 1e-12)
+    if np.count_nonzero(inside) < 4:
+        raise measure.MeasureError("follower: fewer than 4 points in the fitted fall")
+    drop = np.interp(fd_reset, fd, col) - col[inside]
+    basis = np.column_stack([fall[inside], fall[inside] ** 2])
+    (linear, square), *_ = np.linalg.lstsq(basis, drop, rcond=None)
+    if not linear > 0:
+        raise measure.MeasureError(f"follower: gain of {linear:.4g}")
+    return float(linear), float(-2.0 * square / linear)
 
 
 # ------------------------------------------------------------------------------
@@ -328,7 +338,7 @@ def block_values(env, code):
     # Both slopes are window lines, so that the model's undecided line is the
     # one a flat row converts on.
     undecided = undecided_line(*read_probes(env.folder / "undecided" / "ramp.txt", UNDECIDED), env.vdd)
-    gain = follower_gain(env.folder / "follower" / "follower.txt", decision["fd_az"], FOLLOWER_FALL)
+    gain, droop = follower_law(env.folder / "follower" / "follower.txt", decision["fd_az"], FOLLOWER_LAW)
 
     measured = ", ".join(str(each) for each in sorted(slopes))
     values = {
@@ -340,6 +350,7 @@ def block_values(env, code):
         "ramp_inl_lsb":         [round(float(value), 5) for value in profile],
         "slope_change_pct":     round(100.0 * (slopes[code] / undecided - 1.0), 5),
         "pixel_gain":           round(gain, 6),
+        "gain_droop_per_v":     round(droop, 6),
         "delay_counts":         round(decision["delay"], 5),
         "trip_offset_mv":       round(1e3 * decision["trip"], 5),
     }
@@ -364,7 +375,7 @@ def main():
             benchlib.check_array(log, name, benchlib.mismatch_on(env))
 
     fitted, values, residual = block_values(env, code)
-    for key in ("trim_code", "ramp_start_mv", "slope_change_pct", "pixel_gain", "delay_counts",
+    for key in ("trim_code", "ramp_start_mv", "slope_change_pct", "pixel_gain", "gain_droop_per_v", "delay_counts",
                 "trip_offset_mv"):
         spice.print_figure(key, values[key])
     spice.print_figure("slope_v_per_ms", values["slope_table_v_per_ms"][code])

@@ -496,3 +496,14 @@ says otherwise.
        their text without comments) and kept under build/cache/, and the
        other benches wait for it and copy its log. Every ramp run stops
        once the ramp passes the fitted span.
+   * - 53
+     - behavioural model
+     - The model differed from the transistors by 2 codes at 500 codes in
+       the long window at tt (490 against 492), because it held the
+       follower's small-step gain (0.891) for every amplitude, while the
+       follower's gain falls to 0.888 over a 300 mV fall (model bench on
+       commit e06e6e5).
+     - The model bench fits the follower's fall as g (f - k f^2 / 2) over
+       0.35 V, and the model converts with that law: k reads 0.025 to
+       0.033 per volt, and the model then differs by -1 to 0 codes at every
+       corner.

@@ -67,7 +67,8 @@ KEYS = {
     "ramp_start_mv":        "mV",       # best-fit line at the lead-in start, below the auto-zero level
     "ramp_inl_lsb":         "LSB",      # ramp less its best-fit line, each count of the long window
     "slope_change_pct":     "%",        # decided slope against undecided
-    "pixel_gain":           "V/V",      # column step over floating-diffusion step
+    "pixel_gain":           "V/V",      # column step over floating-diffusion step, small steps
+    "gain_droop_per_v":     "1/V",      # fall of that gain per volt of floating-diffusion fall
     "delay_counts":         "counts",   # input crossing to output edge
     "trip_offset_mv":       "mV",       # ramp travel past the auto-zero level to the trip point
 }
@@ -82,6 +83,7 @@ class Parameters:
     ramp_inl:     np.ndarray    # LSB
     slope_change: float         # fraction
     pixel_gain:   float
+    gain_droop:   float         # 1/V
     delay:        float         # counts
     trip_offset:  float         # V
 
@@ -136,6 +138,9 @@ def parameters_from_values(values, where="model parameters"):
     gain = _number(values, "pixel_gain", where)
     if not gain > 0:
         raise ModelError(f"{where}: pixel_gain is not positive ({gain:g})")
+    droop = _number(values, "gain_droop_per_v", where)
+    if not abs(droop) < 1:
+        raise ModelError(f"{where}: gain_droop_per_v of {droop:g} leaves no gain over a volt")
     delay = _number(values, "delay_counts", where)
     if delay < 0:
         raise ModelError(f"{where}: delay_counts is negative ({delay:g})")
@@ -151,6 +156,7 @@ def parameters_from_values(values, where="model parameters"):
         ramp_inl     = _numbers(values, "ramp_inl_lsb", INL_POINTS, where),
         slope_change = 1e-2 * change,
         pixel_gain   = gain,
+        gain_droop   = droop,
         delay        = delay,
         trip_offset  = 1e-3 * _number(values, "trip_offset_mv", where),
     )
@@ -200,14 +206,39 @@ def lsb(parameters, code=None):
     return slope(parameters, code) * measure.COUNT_S
 
 
+def column_drop(parameters, fd_drop):
+    """Column fall for a floating-diffusion fall, V.
+
+    The follower's gain falls by gain_droop for each volt of fall, so the
+    column falls by g (f - k f^2 / 2).
+    """
+    fd_drop = np.asarray(fd_drop, dtype=float)
+    result = parameters.pixel_gain * (fd_drop - 0.5 * parameters.gain_droop * fd_drop ** 2)
+    return float(result) if result.ndim == 0 else result
+
+
+def fd_for_column(parameters, column):
+    """Floating-diffusion fall that gives a column fall, the inverse of column_drop, V."""
+    column = np.asarray(column, dtype=float)
+    droop = parameters.gain_droop
+    if droop == 0:
+        result = column / parameters.pixel_gain
+    else:
+        root = 1.0 - 2.0 * droop * column / parameters.pixel_gain
+        if np.any(root < 0):
+            raise ModelError("follower: no floating-diffusion fall gives that column fall")
+        result = 2.0 * column / parameters.pixel_gain / (1.0 + np.sqrt(root))
+    return float(result) if result.ndim == 0 else result
+
+
 def ideal_code(parameters, fd_step, code=None):
     """Code of a floating-diffusion step on the trimmed ramp, unquantized."""
-    return measure.expected_code(parameters.pixel_gain * fd_step, COUPLING_RATIO, slope(parameters, code))
+    return measure.expected_code(column_drop(parameters, fd_step), COUPLING_RATIO, slope(parameters, code))
 
 
 def input_for_code(parameters, codes, code=None):
     """Floating-diffusion step whose ideal code is codes, V."""
-    return codes * lsb(parameters, code) / (COUPLING_RATIO * parameters.pixel_gain)
+    return fd_for_column(parameters, codes * lsb(parameters, code) / COUPLING_RATIO)
 
 
 def trip_travel(parameters, fd_drop):
@@ -216,8 +247,7 @@ def trip_travel(parameters, fd_drop):
     A column step of v moves the comparator input by 2/3 v, and the ramp
     moves it by 1/3 of its travel, so the ramp must travel C_C/C_R v further.
     """
-    column_drop = parameters.pixel_gain * fd_drop
-    return parameters.ramp_start + parameters.trip_offset + COUPLING_RATIO * column_drop
+    return parameters.ramp_start + parameters.trip_offset + COUPLING_RATIO * column_drop(parameters, fd_drop)
 
 
 def ramp_travel(parameters, counts, code=None, row_edge=math.inf):
@@ -409,15 +439,15 @@ def converter_inl_lsb(parameters, code=None):
     crossings = LEAD_IN + changes - parameters.delay
     keep = crossings > 0
     travel = ramp_travel(parameters, crossings[keep], code)
-    fd_drop = (travel - parameters.ramp_start - parameters.trip_offset) / (
-        COUPLING_RATIO * parameters.pixel_gain)
+    # the converter's own input is the column, so the follower's bend is not in it
+    column = (travel - parameters.ramp_start - parameters.trip_offset) / COUPLING_RATIO
 
-    inl = measure.best_fit_inl(fd_drop)
-    index = np.arange(fd_drop.size)
-    step, offset = np.polyfit(index, fd_drop, 1)
+    inl = measure.best_fit_inl(column)
+    index = np.arange(column.size)
+    step, offset = np.polyfit(index, column, 1)
     transfer = Transfer(codes         = changes[keep] - dark.reset.count,
-                        input_mv      = 1e3 * fd_drop,
-                        deviation_lsb = (fd_drop - (offset + step * index)) / step)
+                        input_mv      = 1e3 * fd_for_column(parameters, column),
+                        deviation_lsb = (column - (offset + step * index)) / step)
     return inl, transfer
 
 
@@ -438,8 +468,8 @@ WEIGHTS = (0.52, 0.12, 0.06, 0.06, 0.06, 0.1, 0.08)
 def _drop_for_edge(parameters, counts, code):
     """Floating-diffusion fall whose edge comes counts after the window opens, straight ramp."""
     travel = (LEAD_IN + counts - parameters.delay) * lsb(parameters, code)
-    return (travel - parameters.ramp_start - parameters.trip_offset) / (
-        COUPLING_RATIO * parameters.pixel_gain)
+    return fd_for_column(parameters, (travel - parameters.ramp_start - parameters.trip_offset)
+                         / COUPLING_RATIO)
 
 
 def _inputs(rng, parameters, case, length, code):

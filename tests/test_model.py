@@ -87,6 +87,24 @@ def test_slope_one_percent_off_moves_900_codes_by_9(factor, expected):
     assert model.convert(scaled(parameters, factor), fd_step, 1).code == expected
 
 
+def test_gain_droop_known_answer():
+    # a gain falling 4 % per volt: a 0.3 V fall gives 0.9 (0.3 - 0.02 x 0.09)
+    parameters = straight(pixel_gain=0.9, gain_droop_per_v=0.04)
+    assert model.column_drop(parameters, 0.3) == pytest.approx(0.9 * (0.3 - 0.0018))
+    assert model.fd_for_column(parameters, model.column_drop(parameters, 0.3)) == pytest.approx(0.3)
+    flat = straight(pixel_gain=0.9)
+    fd_step = model.input_for_code(flat, 900)
+    # the code falls by the share of the droop: 900 x 0.02 x fd_step
+    assert model.ideal_code(parameters, fd_step) == pytest.approx(900 * (1 - 0.02 * fd_step), rel=1e-9)
+    assert model.ideal_code(parameters, model.input_for_code(parameters, 900)) == pytest.approx(900)
+
+
+@pytest.mark.parametrize("droop", [1.0, -1.5, "0.01"])
+def test_gain_droop_garbled_raises(droop):
+    with pytest.raises(model.ModelError, match="gain_droop_per_v"):
+        straight(gain_droop_per_v=droop)
+
+
 def test_gain_scales_the_code():
     parameters = straight()
     fd_step = model.input_for_code(parameters, 64)

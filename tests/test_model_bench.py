@@ -33,7 +33,8 @@ def straight():
     return model.parameters_from_values({
         "source": "test values", "trim_code": 32, "slope_table_v_per_ms": [SLOPE * 1e-3] * 64,
         "ramp_start_mv": 15 * lsb_mv, "ramp_inl_lsb": [0.0] * model.INL_POINTS,
-        "slope_change_pct": 0.0, "pixel_gain": 0.89, "delay_counts": model.LEAD_IN - 7.5,
+        "slope_change_pct": 0.0, "pixel_gain": 0.89, "gain_droop_per_v": 0.0,
+        "delay_counts": model.LEAD_IN - 7.5,
         "trip_offset_mv": 5 * lsb_mv})
 
 
@@ -150,29 +151,32 @@ def test_reset_decision_high_at_the_start_raises():
 # Follower
 # ------------------------------------------------------------------------------
 
-def test_follower_gain_of_a_straight_and_a_bent_transfer(tmp_path):
+def test_follower_law_of_a_straight_and_a_bent_transfer(tmp_path):
     fd = np.arange(1.85, 1.3495, -0.005)
     write_columns(tmp_path / "straight.txt", fd, 0.9 * fd - 0.5)
     write_columns(tmp_path / "bent.txt", fd, 0.9 * fd - 0.5 + 0.02 * (1.8 - fd) ** 2)
-    assert bench.follower_gain(tmp_path / "straight.txt", 1.77, 0.02) == pytest.approx(0.9)
-    # chord of a gain falling 0.04 per volt of fall: 0.9 - 0.02 (0.03 + 0.05)
-    assert bench.follower_gain(tmp_path / "bent.txt", 1.77, 0.02) == pytest.approx(0.8984, abs=1e-6)
+    gain, droop = bench.follower_law(tmp_path / "straight.txt", 1.77, 0.35)
+    assert gain == pytest.approx(0.9) and droop == pytest.approx(0.0, abs=1e-9)
+    # below 1.77 V the column falls by 0.8988 f - 0.02 f^2
+    gain, droop = bench.follower_law(tmp_path / "bent.txt", 1.77, 0.35)
+    assert gain == pytest.approx(0.8988, abs=1e-6)
+    assert droop == pytest.approx(0.04 / 0.8988, abs=1e-6)
 
 
 @pytest.mark.parametrize("fd_reset", [1.66, 1.86])
-def test_follower_gain_outside_the_sweep_raises(tmp_path, fd_reset):
-    fd = np.arange(1.85, 1.6495, -0.005)
+def test_follower_law_outside_the_sweep_raises(tmp_path, fd_reset):
+    fd = np.arange(1.85, 1.2995, -0.005)
     write_columns(tmp_path / "short.txt", fd, 0.9 * fd)
     with pytest.raises(measure.MeasureError, match="does not cover"):
-        bench.follower_gain(tmp_path / "short.txt", fd_reset, 0.02)
+        bench.follower_law(tmp_path / "short.txt", fd_reset, 0.4)
 
 
-def test_follower_gain_from_a_garbled_or_missing_file_raises(tmp_path):
+def test_follower_law_from_a_garbled_or_missing_file_raises(tmp_path):
     (tmp_path / "garbled.txt").write_text("1.8 1.1\n1.79 no-convergence\n")
     with pytest.raises(measure.MeasureError, match="not numbers"):
-        bench.follower_gain(tmp_path / "garbled.txt", 1.77, 0.02)
+        bench.follower_law(tmp_path / "garbled.txt", 1.77, 0.35)
     with pytest.raises(measure.MeasureError, match="cannot read"):
-        bench.follower_gain(tmp_path / "absent.txt", 1.77, 0.02)
+        bench.follower_law(tmp_path / "absent.txt", 1.77, 0.35)
 
 
 # ------------------------------------------------------------------------------

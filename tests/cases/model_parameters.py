@@ -23,6 +23,7 @@ TRIP_OFFSET    = 9.0      # counts
 INL_PEAK       = 0.45     # LSB, a bow
 SLOPE_CHANGE   = 0.066    # %
 PIXEL_GAIN     = 0.892
+GAIN_DROOP     = 0.0      # 1/V, a straight follower
 DELAY          = 25.3     # counts
 
 
@@ -45,6 +46,7 @@ def values():
         "ramp_inl_lsb":         [round(float(value), 4) for value in inl],
         "slope_change_pct":     SLOPE_CHANGE,
         "pixel_gain":           PIXEL_GAIN,
+        "gain_droop_per_v":     GAIN_DROOP,
         "delay_counts":         DELAY,
         "trip_offset_mv":       round(TRIP_OFFSET * lsb_mv, 4),
     }
