@@ -35,6 +35,10 @@ DECISION_TOLERANCE = 2e-3
 # within a factor of ten of its mid-band value.
 GAIN_SPAN   = 10
 
+# blocks of the decision deck whose share of the noise is printed
+BLOCKS = {"m.x_cmp": "comparator", "m.x_sf": "follower", "m.x_pb": "pixel_sink",
+          "m.x_next": "next_stage", "m.x_bias": "bias", "m.x_ramp": "ramp", "m.x_array": "array"}
+
 # sequence, in counts from auto-zero opening
 LEAD_IN      = benchlib.LEAD_IN
 CROSSING     = 35       # reset and dark signal crossings, counts into the window
@@ -263,6 +267,12 @@ def main():
     spice.print_figure("en_decision_nv", 1e9 * math.sqrt(fit_t2.en2))
     spice.print_figure("fit_error_t0", fit_t0.rms_log_error)
     spice.print_figure("fit_error_t2", fit_t2.rms_log_error)
+
+    # shares of the decision-point noise by block, for the datasheet's budget
+    shares = noise.block_fractions(spice.read_ascii_raw(env.folder / "t2_devices.raw"),
+                                   list(BLOCKS), FIT_FROM_HZ)
+    for path, name in BLOCKS.items():
+        spice.print_figure(f"share_{name}_pct", 100.0 * shares[path])
 
 
 if __name__ == "__main__":

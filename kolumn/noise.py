@@ -246,6 +246,33 @@ def shared_fraction(vectors, instance, low_hz):
     return float(np.trapezoid(shared, freq[band]) / np.trapezoid(total[band] ** 2, freq[band]))
 
 
+def block_fractions(vectors, paths, low_hz):
+    """Share of the output noise power above low_hz from each instance path.
+
+    A path such as m.x_cmp holds the devices whose names begin with it, so
+    the column's own comparator is kept apart from m.x_array.x_cmp.
+    """
+    try:
+        freq  = np.asarray(vectors["frequency"], dtype=float)
+        total = np.asarray(vectors["onoise_spectrum"], dtype=float)
+    except KeyError as error:
+        raise SpectrumError(f"noise plot: no vector {error}") from None
+    freq, total = check_spectrum(freq, total)
+    band = freq >= low_hz
+    if np.count_nonzero(band) < 2:
+        raise SpectrumError("noise plot: fewer than 2 points in the band")
+    whole = np.trapezoid(total[band] ** 2, freq[band])
+    devices = device_densities(vectors)
+    shares = {}
+    for path in paths:
+        chosen = [density for name, density in devices.items()
+                  if name.lower().startswith(f"onoise.{path.lower()}.")]
+        if not chosen:
+            raise SpectrumError(f"noise plot: no device under {path}")
+        shares[path] = float(np.trapezoid(sum(density[band] ** 2 for density in chosen), freq[band]) / whole)
+    return shares
+
+
 def ramp_noise2(freq, current_psd, capacitance, duration):
     """Variance of the ramp voltage after integrating current noise over duration."""
     freq, current_psd = check_spectrum(freq, current_psd)

@@ -160,6 +160,15 @@ def test_shared_fraction_known_split():
     assert noise.shared_fraction(plot_of_two_devices(), "x_cmp", 1e3) == pytest.approx(0.64, rel=1e-6)
 
 
+def test_block_fractions_keep_the_column_apart_from_the_array():
+    plot = plot_of_two_devices()
+    plot["onoise.m.x_array.x_cmp.xm_in.msky130_fd_pr__pfet_01v8"] = np.full(plot["frequency"].size, 0.0)
+    shares = noise.block_fractions(plot, ["m.x_cmp", "m.x_bias", "m.x_array"], 1e3)
+    assert shares == pytest.approx({"m.x_cmp": 0.64, "m.x_bias": 0.36, "m.x_array": 0.0}, rel=1e-6)
+    with pytest.raises(noise.SpectrumError, match="no device under m.x_ramp"):
+        noise.block_fractions(plot, ["m.x_ramp"], 1e3)
+
+
 def test_shared_fraction_missing_instance_raises():
     with pytest.raises(noise.SpectrumError, match="no device"):
         noise.shared_fraction(plot_of_two_devices(), "x_ramp", 1e3)
