@@ -140,7 +140,7 @@ the reference current are up.
 The table below gives every row of the specification with its limit and its
 worst figure over the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, passives
 high) and ff_hot (1.9 V, 70 C, passives low). Every figure comes from
-``signoff run signoff/adc.toml`` on commit e06e6e5, run by .ci/run on a clean
+``signoff run signoff/adc.toml`` on commit 1f27b51, run by .ci/run on a clean
 clone. "Extracted" means the comparator was simulated from its extracted
 layout and the other blocks from their schematics, with the column inside
 its array; "model" means the behavioural model with its parameters from that
@@ -212,9 +212,9 @@ run's block simulations; "Icarus" means the logic alone.
      - open
    * - Model less transistor codes (LSB)
      - within 1
-     - -2 (tt)
+     - -1 (tt, ff_hot)
      - model, extracted
-     - missed
+     - met
    * - Converter INL, 1024-count window (LSB)
      - 1, goal
      - 1.57 (ff_hot)
@@ -295,7 +295,37 @@ and cut-off. The table below gives its figures from the same run.
      - 4.6
      - 4.2
 
-The bench does not break the pixel noise down further by device.
+The bench also splits the decision-point noise power above 2 kHz among the
+blocks, which is the budget by source below. The next stage, the ramp
+generator and the other 319 columns hold less than 0.01 % each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Share of the decision-point noise (%)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Comparator
+     - 87.1
+     - 86.4
+     - 87.5
+   * - Pixel sink
+     - 5.6
+     - 5.9
+     - 5.4
+   * - Pixel follower
+     - 4.2
+     - 4.2
+     - 4.2
+   * - Bias block (row noise)
+     - 3.1
+     - 3.4
+     - 2.9
+
+The row noise above adds the bias block's share of the pixel noise to the
+ramp's noise, both common to every column of a row.
 
 6. Offset
 =========
@@ -386,9 +416,13 @@ rms. After power-up the bias lines and the ramp reference settle within
 
 The full-range transfer in the 1024-count window comes from the behavioural
 model, with its parameters from the block simulations of the same run. Its
-INL against the best-fit line is 0.50 LSB at tt, 0.47 at ss_cold and 1.57
-at ff_hot, where the model's own ramp record carries 2.33 LSB of INL against
-0.54 in the INL bench; that difference is not explained yet. On transistors,
+INL at the column, the converter's own input, against the best-fit line is
+0.50 LSB at tt, 0.47 at ss_cold and 1.57 at ff_hot. At ff_hot the model
+bench's ramp record caught the array's decision kick at count 22 as a
+single sample 2.33 LSB off its line, and the model carries it into the
+codes near it. The model takes the follower's gain as falling by 2.5 to 3.3
+% per volt of floating-diffusion fall, and it reads within one code of the
+transistors at 12, 40, 90 and 500 codes at every corner. On transistors,
 an input of about 880 codes in the long window reads within 0.51 and 1.82
 LSB of its expected code.
 

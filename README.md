@@ -55,7 +55,7 @@ in the plan). A cycle is 498 counts (4.98 us), or 1394 counts with the
 ## 2. Results
 
 The table below gives the figures of `signoff run signoff/adc.toml`, run by
-.ci/run on a clean clone of commit e06e6e5 with an empty HOME (report in
+.ci/run on a clean clone of commit 1f27b51 with an empty HOME (report in
 build/signoff/adc/report.json, per-corner logs beside it). The comparator is
 simulated from its extracted layout (Magic, wiring capacitance), and the
 pixel follower, the pixel sink, the ramp generator and the bias block from
@@ -89,7 +89,7 @@ block simulations.
 | Comparator delay as the bench times it (counts) | reported | 24.9 to 25.0 | 24.2 | 25.9 to 26.0 |
 | Full-range input (about 880 codes), error (LSB) | reported | 0.59 to 1.33 | 1.04 to 1.82 | 0.51 to 1.38 |
 | Full-range shift, dark row less flat row (LSB) | goal 1 | -0.44 | -0.22 | -0.07 |
-| Model less transistor codes, 12 to 500 codes (LSB) | within 1 | -2 to 0 | -1 to 0 | -1 to 0 |
+| Model less transistor codes, 12 to 500 codes (LSB) | within 1 | -1 to 0 | 0 | -1 to 0 |
 | Converter INL over the 1024-count window, model (LSB) | goal 1 | 0.50 | 0.47 | 1.57 |
 | Trim law's departure from a straight line through codes 0, 16, 32, 48 and 63 (%) | 0.05 | 0.0005 | 0.0003 | 0.0012 |
 | Logic bench mismatches, of 120 conversions | 0 | 0 | | |
@@ -100,18 +100,16 @@ run) passes its drawn checks (the kit's KLayout deck and Magic's full rules
 with no error, LVS match, extraction) and its own row, the auto-zero phase
 margin with the comparator's lines from a bench model.
 
-Two rows of the specification are missed on this run, and both stand in
+One row of the specification is missed on this run, and it stands in
 signoff/pending. Ramp INL reads 0.50 to 0.54 LSB: the ramp falls about half
 an LSB behind as the whole array decides at its reset level, through the
 Miller charge of each comparator's first stage, and a bow of 0.16 LSB comes
 from the decided array's input capacitance along the span (design notes 46).
-The model differs from the transistors by 2 codes at 500 codes in the long
-window at tt, because it holds one follower gain for every amplitude and
-takes the decided row's ramp profile, with that row's own decision kick,
-for every input. The noise stretch goal of 350 uV is missed at ff_hot (368
+The noise stretch goal of 350 uV is missed at ff_hot (368
 uV), and the model's converter INL goal at ff_hot (1.57 LSB), where the
-model bench's own ramp record reads 2.33 LSB of INL against 0.54 in the INL
-bench; that difference is not explained yet. The comparator delay that the
+model bench's own ramp record caught the array's decision kick at count 22
+as a single sample 2.33 LSB off its line, which the model then carries into
+the codes near it. The comparator delay that the
 conversion bench prints is timed from the input back at its auto-zero level
 before az falls, and the row reset_window_margin holds the reset crossing
 that a delay budget would protect (design review D5). The locked offset row
@@ -167,16 +165,16 @@ build/crossings/summary.md; doc/crossings.rst keeps its results.
 
 `signoff` is a tool the project needs; it is installed on the project's
 machines and is not part of this repository. Only a run that ends in
-SIGNOFF PASS is signed off. In the run of .ci/run on commit e06e6e5 (21
-minutes on 8 cores, with other work on the machine), the tests passed (141),
-signoff/comparator.toml ended in SIGNOFF PASS and signoff/adc.toml in
-SIGNOFF OPEN: what failed is the ramp INL row, the model agreement row and
-the rows of the logic flow, all on signoff/pending, and the three planted
-faults were caught (the trim fault by the trim range, the held bias wired
-onto the lines by the array shift at every corner, two Gray bits swapped by
-the logic bench). The commits after e06e6e5 change only documents,
-signoff/pending, the plots and their script, and the Makefile's plots
-target, so that verdict is not shown by a run.
+SIGNOFF PASS is signed off. In the run of .ci/run on commit 1f27b51 (26
+minutes on 8 cores), the tests passed (147), signoff/comparator.toml ended
+in SIGNOFF PASS and signoff/adc.toml in SIGNOFF OPEN: what failed is the
+ramp INL row and the rows of the logic flow, all on signoff/pending, and the
+four planted faults were caught (the trim's top branch at half weight by the
+trim range, the held bias wired onto the lines by the array shift at every
+corner, two Gray bits swapped by the logic bench, and trim bit 2 at twice
+its weight by the project's row on the trim law). The commits after 1f27b51
+change only documents and signoff/pending, so that verdict is not shown by
+a run.
 
 ## 6. Contents
 
