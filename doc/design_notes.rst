@@ -428,10 +428,14 @@ says otherwise.
        bow: once decided, the input devices turn off as the ramp climbs,
        and the decided array's slope rose by 0.12 % from 0.06 to 0.55 V
        while the undecided array's stayed within 0.01 %. Taking the bow
-       out of the ff_hot record leaves 0.41 LSB. The row stands in
-       signoff/pending. An input cascode, which would hold the input
-       device's drain still, and an input device in stronger inversion
-       change the comparator and wait for review.
+       out of the ff_hot record leaves 0.41 LSB. An lvt cascode on the
+       input device's drain, gated by clamp_gate and added to the extracted
+       netlist of commit c0e3bb3 only, brought the first counts from 0.54
+       to 0.36 LSB at ff_hot, but the array's decision kick, a spike of one
+       sample at count 24, then read 0.66 LSB. The row stands in
+       signoff/pending. A cascode and an input device in stronger
+       inversion change the comparator and wait for review, with the
+       decision kick's path to the ramp still to be found.
    * - 47
      - planted fault
      - The array fault was a patch to the comparator's schematic alone,
