@@ -20,15 +20,18 @@ SEARCH_LOW  = 0.05
 SEARCH_HIGH = 0.55
 
 # Ramp benches run the array through one auto-zero before the ramp starts,
-# with the timing generator's phase lengths in counts from 100 ns.
+# at 100 ns, with the phase lengths read from the timing generator.
+TIMING = {name: int(value) for name, value in re.findall(
+    r"parameter\s+int\s+(\w+)\s*=\s*(\d+)",
+    (Path(__file__).resolve().parent.parent / "rtl" / "timing_generator.sv").read_text())}
 COUNT        = measure.COUNT_S
-PIXEL_RESET  = 50
-RAMP_PRERUN  = 32
-LEAD_IN      = 32
-AZ_SETTLE    = 20
-AZ_RELEASE   = 4
-BS_LEAD      = 16
-RAMP_RESET   = 40
+PIXEL_RESET  = TIMING["PIXEL_RESET"]
+RAMP_PRERUN  = TIMING["RAMP_PRERUN"]
+LEAD_IN      = TIMING["LEAD_IN"]
+AZ_SETTLE    = TIMING["AZ_SETTLE"]
+AZ_RELEASE   = TIMING["AZ_RELEASE"]
+BS_LEAD      = TIMING["BS_LEAD"]
+RAMP_RESET   = TIMING["RAMP_RESET"]
 _PRERUN_AT   = 100e-9 + PIXEL_RESET * COUNT
 _SETTLE_AT   = _PRERUN_AT + RAMP_PRERUN * COUNT
 AZ_OFF      = _SETTLE_AT + (AZ_SETTLE - AZ_RELEASE) * COUNT
