@@ -452,5 +452,5 @@ rules with no error and matches its schematic.
 adc_logic holds the timing generator, one capture slice a column and the
 word readout. Its logic bench checked 120 conversions of 8 columns against
 the model with no mismatch, and its reset test found no unknown output. The
-stock OpenROAD flow, its area and timing, and the counter power are not
-built yet.
+stock OpenROAD flow is not part of the project yet, so no area, timing or
+counter power is given here.

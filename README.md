@@ -165,16 +165,19 @@ build/crossings/summary.md; doc/crossings.rst keeps its results.
 
 `signoff` is a tool the project needs; it is installed on the project's
 machines and is not part of this repository. Only a run that ends in
-SIGNOFF PASS is signed off. In the run of .ci/run on commit 1f27b51 (26
-minutes on 8 cores), the tests passed (147), signoff/comparator.toml ended
-in SIGNOFF PASS and signoff/adc.toml in SIGNOFF OPEN: what failed is the
-ramp INL row and the rows of the logic flow, all on signoff/pending, and the
-four planted faults were caught (the trim's top branch at half weight by the
-trim range, the held bias wired onto the lines by the array shift at every
-corner, two Gray bits swapped by the logic bench, and trim bit 2 at twice
-its weight by the project's row on the trim law). The commits after 1f27b51
-change only documents and signoff/pending, so that verdict is not shown by
-a run.
+SIGNOFF PASS is signed off. In the run of .ci/run on commit ea654c1 (25
+minutes on 8 cores, with other work on the machine for part of it), the
+tests passed (147), signoff/comparator.toml ended in SIGNOFF PASS and
+signoff/adc.toml in SIGNOFF OPEN: what failed is the ramp INL row and the
+rows of the logic flow, all on signoff/pending, and the four planted faults
+were caught (the trim's top branch at half weight by the trim range, the
+held bias wired onto the lines by the array shift at every corner, two Gray
+bits swapped by the logic bench, and trim bit 2 at twice its weight by the
+project's row on the trim law). Its figures equal those of the run of
+1f27b51 in section 2; ea654c1 only reads the bench fixture's phase lengths
+from the timing generator instead of typing them in. The commit after
+ea654c1 changes only documents and signoff/pending, so that verdict is not
+shown by a run.
 
 ## 6. Contents
 
