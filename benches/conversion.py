@@ -249,15 +249,18 @@ def compile_logic(env):
         raise spice.SimulationError("iverilog: " + (result.stderr.strip() or "no output image"))
 
 
-def run_all(decks, folder, parallel=None):
-    """Runs every deck, at most parallel at once; returns the logs by name."""
+def run_all(decks, folder, parallel=None, deck_name="column"):
+    """Runs every deck in a folder of its name, at most parallel at once; returns the logs by name.
+
+    Each deck's files are called deck_name, or after the deck when it is None.
+    """
     parallel = parallel or PARALLEL or len(decks)
     waiting = list(decks.items())
     running, logs, failures = [], {}, []
     while waiting or running:
         while waiting and len(running) < parallel:
             name, deck = waiting.pop(0)
-            running.append((name, spice.start(deck, folder / name, "column")))
+            running.append((name, spice.start(deck, folder / name, deck_name or name)))
         name, job = running.pop(0)
         try:
             logs[name] = spice.finish(job)

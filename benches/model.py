@@ -100,23 +100,6 @@ wrdata follower.txt v(col)
 """
 
 
-def run_decks(decks, folder, parallel=PARALLEL):
-    """Each deck in a folder of its own name, at most parallel at once; logs by name."""
-    waiting, running, logs, failures = list(decks.items()), [], {}, []
-    while waiting or running:
-        while waiting and len(running) < parallel:
-            name, deck = waiting.pop(0)
-            running.append((name, spice.start(deck, folder / name, name)))
-        name, job = running.pop(0)
-        try:
-            logs[name] = spice.finish(job)
-        except spice.SimulationError as error:
-            failures.append(f"{name}: {error}")
-    if failures:
-        raise spice.SimulationError("; ".join(failures))
-    return logs
-
-
 # ------------------------------------------------------------------------------
 # Ramp and comparator
 # ------------------------------------------------------------------------------
@@ -369,7 +352,7 @@ def main():
     plans = {name: plan(*run) for name, run in RUNS.items()}
     for name, (windows, dut, row) in plans.items():
         decks[name] = conversion.column_deck(env, code, dut, row, windows, slope=trials[code])
-    logs = run_decks(decks, env.folder)
+    logs = conversion.run_all(decks, env.folder, PARALLEL, deck_name=None)
     for name, log in logs.items():
         if name != "follower":
             benchlib.check_array(log, name, benchlib.mismatch_on(env))

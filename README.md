@@ -175,9 +175,11 @@ held bias wired onto the lines by the array shift at every corner, two Gray
 bits swapped by the logic bench, and trim bit 2 at twice its weight by the
 project's row on the trim law). Its figures equal those of the run of
 1f27b51 in section 2; ea654c1 only reads the bench fixture's phase lengths
-from the timing generator instead of typing them in. The commit after
-ea654c1 changes only documents and signoff/pending, so that verdict is not
-shown by a run.
+from the timing generator instead of typing them in. The commits after
+ea654c1 change documents and signoff/pending, and let the model bench run
+its block decks through the conversion bench's runner instead of a copy of
+it; the model bench at tt (``signoff sim``) read the same figures after that
+change, but the verdict of the whole run is not shown for them.
 
 ## 6. Contents
 
