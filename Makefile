@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: sim test layout check crossings plots pending clean
+.PHONY: sim test layout flow check crossings plots pending clean
 
 # whole column at one corner
 sim:
@@ -26,6 +26,11 @@ layout: build/layout/comparator.gds
 build/layout/comparator.gds: layout/comparator.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/comparator.py $@
+
+# stock OpenROAD flow of the logic into build/flow, unless its results are
+# fresh; the logic_flow bench runs it the same way, one run at a time
+flow:
+	$(PYTHON) benches/logic_flow.py --build
 
 # tests, then every configuration signed off whole
 check: test layout

@@ -51,7 +51,7 @@ SIGNAL_CLOSE   = {0: SIGNAL_OPEN + TIMING["SIGNAL_SHORT"], 1: SIGNAL_OPEN + TIMI
 CYCLE_COUNTS   = {window: close + TIMING["END_OF_CYCLE"] for window, close in SIGNAL_CLOSE.items()}
 TX_DELAY       = 10                 # transfer edge after px_tx rises
 TX_RETURN      = 10                 # transfer drive restored inside the next pixel reset
-CODE_READ      = 2                  # counts after the signal window closes
+CODE_READ      = 3                  # counts after the signal window closes
 SETTLE_READ    = 0.5                # counts before a lead-in starts
 QUIET          = (300e-9, 500e-9)   # first pixel reset, every column alike
 

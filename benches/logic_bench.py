@@ -11,7 +11,8 @@ import sys
 from pathlib import Path
 
 ROOT        = Path(__file__).resolve().parent.parent
-SOURCES     = ["rtl/timing_generator.sv", "rtl/column_capture.sv", "rtl/adc_logic.sv"]
+SOURCES     = ["rtl/timing_generator.sv", "rtl/column_capture.sv", "rtl/clock_gate.sv",
+               "rtl/adc_logic.sv"]
 BENCH       = "benches/logic/adc_logic_bench.sv"
 TOP         = "adc_logic_bench"
 FALLBACK    = ROOT / "tests" / "cases" / "logic_vectors.txt"

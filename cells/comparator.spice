@@ -18,9 +18,22 @@ XC_R      vin   ramp  sky130_fd_pr__cap_mim_m3_1  w=5.5  l=5.5  m=1
 * First stage
 * ------------------------------------------------------------------------------
 
-* 4/1 at 2 uA, the density of a 2/1 unit at 1 uA, with its area for flicker
-XM_in     x     vin   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4     l=1  m=1
-+         ad=1.16    as=1.16    pd=8.58   ps=8.58
+* 4/1 at 2 uA, the density of a 2/1 unit at 1 uA, with its area for flicker,
+* drawn as two 2/1 fingers
+XM_in1    xi1   vin   vdd   vdd   sky130_fd_pr__pfet_01v8      w=2     l=1    m=1
++         ad=1.0     as=0.58    pd=5.0    ps=4.58
+XM_in2    xi2   vin   vdd   vdd   sky130_fd_pr__pfet_01v8      w=2     l=1    m=1
++         ad=1.0     as=0.58    pd=5.0    ps=4.58
+
+* Cascode on each input finger's drain, low-threshold, gated by clamp_gate
+* so that xi sits about 0.4 V above it. x's swing at each decision then
+* stays off vin: through the input device's gate-drain charge and the drain
+* strap it held the shared ramp back by up to half an LSB as the array
+* decided. Each finger and its cascode share an uncontacted diffusion.
+XM_casc1  x     clamp_gate xi1 vdd sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5  m=1
++         ad=0.3     as=1.0     pd=2.3    ps=5.0
+XM_casc2  x     clamp_gate xi2 vdd sky130_fd_pr__pfet_01v8_lvt w=2   l=0.5  m=1
++         ad=0.3     as=1.0     pd=2.3    ps=5.0
 
 * four load units on the held bias, 0.5 uA each
 XM_casc   x     vbc_h sink  vss   sky130_fd_pr__nfet_01v8      w=1     l=0.5   m=4  mult=4
@@ -129,20 +142,23 @@ XM_tail_s tail  vbn_h vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=2  m=1
 XM_keep   vdd   vbn_h tail  vss   sky130_fd_pr__nfet_01v8      w=1     l=0.5  m=1
 +         ad=0.29    as=0.29    pd=2.58   ps=2.58
 
-* Edge restoring. The first inverter is 1 um long, because y slews slowly
-* through its threshold and a minimum one drew a crowbar pulse at every
-* decision. In a dark row all 320 pulses land together, and their drop
-* across the supply feed reached the ramp through every input device's
-* gate (0.3 LSB of ramp INL at ff_hot).
-XM_inv1_p y_n   y     vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=1  m=1
+* Edge restoring. The first inverter's pull-up is 1 um long, because y
+* slews slowly through its threshold and a minimum one drew a crowbar pulse
+* at every decision. In a dark row all 320 pulses land together, and their
+* drop across the supply feed reached the ramp through every input device's
+* gate (0.3 LSB of ramp INL at ff_hot). Its pull-down is 0.65 um, so y_n
+* falls early on y's rise.
+XM_inv1_p y_n   y     vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=1     m=1
 +         ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-XM_inv1_n y_n   y     vss   vss   sky130_fd_pr__nfet_01v8      w=0.42  l=1  m=1
+XM_inv1_n y_n   y     vss   vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.65  m=1
 +         ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
-* output inverter, minimum size with a 2x pull-up
-XM_inv2_p out   y_n   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  m=1
+* Output inverter, 0.5 um long with a 2x pull-up. At minimum length the
+* array's 320 crowbar pulses as y_n fell dipped the column supply by 10 mV
+* and kicked the shared ramp by up to 0.45 LSB at ff_hot.
+XM_inv2_p out   y_n   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.5   m=1
 +         ad=0.2436  as=0.2436  pd=2.42   ps=2.42
-XM_inv2_n out   y_n   vss   vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=1
+XM_inv2_n out   y_n   vss   vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   m=1
 +         ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
 .ends comparator

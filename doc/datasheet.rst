@@ -80,8 +80,9 @@ synthesisable SystemVerilog under rtl/. Their ports are as follows.
 
 A data word is the signed 11-bit code N_sig - N_rst of the column named by
 column, read out one word a clock after each conversion. early is set where
-the comparator was already high as a window opened (that window reads 0),
-and overflow where no edge came (that window reads its last count). A reset
+a window caught its comparator's decision at count 0, which includes a
+comparator already high as the window opened (that window reads 0), and
+overflow where no edge came (that window reads its last count). A reset
 window that overflows gives code 1023 with overflow.
 
 3. Sequence

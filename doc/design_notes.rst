@@ -511,3 +511,55 @@ says otherwise.
        0.35 V, and the model converts with that law: k reads 0.025 to
        0.033 per volt, and the model then differs by -1 to 0 codes at every
        corner.
+   * - 54
+     - comparator
+     - Ramp INL stayed at 0.536, 0.503 and 0.544 LSB at tt, ss_cold and
+       ff_hot after note 46. Probing the INL deck at ff_hot on the
+       extracted netlist of commit 93a327c gave two causes. The ramp lagged
+       0.44 LSB over the 30 counts around the array's decision, as x fell
+       from its auto-zero level to the lower clamp and pulled vin through
+       the input device's drain strap between its two gates (0.32 fF of
+       wiring besides the device's own gate-drain charge); deleting that
+       capacitor alone gave 0.33 LSB on the first counts. Then a
+       one-sample kick of up to 0.6 LSB at the decision itself: the 320
+       output inverters' crowbar pulses as y_n fell (34 uA each at minimum
+       length) dipped the column supply by 10 mV through its 1 ohm feed,
+       and every input device's gate passed the dip to the ramp. With ideal
+       supplies the kick was gone. A neutralising capacitor from y to vin
+       (0.05 to 0.1 fF) cancelled the lag but not its timing, since y jumps
+       while x falls for 15 counts, and read 0.49 to 0.63 LSB.
+     - A low-threshold cascode, gated by clamp_gate, sits on each input
+       finger's drain inside the input strip, so x's strap runs between
+       quiet gates and the input drains are uncontacted diffusion (vin to
+       x wiring 0.32 to 0.20 fF in the extraction). The output inverter is
+       0.5 um long and the first inverter's pull-down 0.65 um, which cuts
+       the crowbar pulse. The ramp_inl bench on the drawn change read
+       0.277, 0.257 and 0.284 LSB at tt, ss_cold and ff_hot, the
+       conversion bench at ff_hot an array shift of -0.15 to -0.10 LSB and
+       a delay of 26.1 counts, and the noise bench at tt 357.8 uV (341
+       before, against 500). At ss_cold xi sits at 0.87 V, x at 0.57 V at
+       the decision and clamp_gate at 0.11 V, so both the input device and
+       its cascode stay saturated (INL deck probe).
+   * - 55
+     - adc_logic
+     - In the flow's first cut each column slice read its capture banks
+       one clock after a window closed, through the Gray decode and the
+       subtraction, and the read closed at the slow corner by 0.10 ns with
+       8 columns; the fan-out of 320 columns on the count and window lines
+       would break it. The same cut clocked about 40 registers in every
+       slice at each count: 2.72 mW for 8 columns at tt, 1.37 mW of it in
+       the clock tree, or about 100 mW for 320 columns. And the early flag
+       came from one clk register sampling the asynchronous cmp, with no
+       second stage against metastability.
+     - The sequencer gives three strobes, the reset window's first count
+       and the second count after each window, and the slices' registers
+       load only on them, clocked through one clock gate (the kit's
+       integrated gate, through the flow's OPENROAD_CLKGATE) for all
+       slices. A bank is read two counts after its window closes, the count
+       holds its last value until then in place of each slice's copy, and
+       it reaches the slices' decoders only outside the windows. The
+       constraints give those reads two periods. A bank that caught count
+       0 flags its window early, so no clk register samples cmp. The flow
+       on 8 columns then met every row (setup slack 0.22 ns at the slow
+       corner) with 0.92 mW of logic power at tt, 0.54 mW of it in the
+       clock tree, which now serves the sequencer and the readout.

@@ -344,8 +344,9 @@ class Capture:
 def capture(edge_ns, length):
     """One window's capture of a comparator edge given in ns after the lead-in starts.
 
-    An edge before the window opens reads count 0 and early, and no edge
-    inside the window reads the last count of the window and overflow.
+    A decision by the window's first count, or before the window opens,
+    reads count 0 and early, and no edge inside the window reads the last
+    count of the window and overflow.
     """
     if edge_ns is not None and not math.isfinite(edge_ns):
         raise ModelError(f"capture: edge {edge_ns!r} is not finite")
@@ -354,7 +355,7 @@ def capture(edge_ns, length):
     if edge_ns is None or edge_ns >= (LEAD_IN + length) * COUNT_NS:
         return Capture(length - 1, True, False)
     count = int((edge_ns - LEAD_IN * COUNT_NS) // COUNT_NS)
-    return Capture(gray_to_binary(binary_to_gray(count)), False, False)
+    return Capture(gray_to_binary(binary_to_gray(count)), False, count == 0)
 
 
 def readout(reset, signal):

@@ -155,8 +155,10 @@ def mos(x, y, w, spec, up, down, lvt=False):
 
     Every drain or source leaves upward on li to its track in `up`, every
     gate downward through a poly pad to its track in `down`. A None net is
-    an uncontacted node inside a series stack. A gate given as (L, net, side)
-    is tied under the diffusion to its neighbour on that side (-1 or +1).
+    an uncontacted node inside a series stack, and a number one of that
+    length. A gate given as (L, net, side) is tied under the diffusion to its
+    neighbour on that side (-1 or +1), and one given as (L, net, "lvt") is a
+    low-threshold gate in a strip that lvt leaves regular.
     """
     cursor, ties, sources = x, [], {}
     for i, item in enumerate(spec):
@@ -167,12 +169,17 @@ def mos(x, y, w, spec, up, down, lvt=False):
             box("poly", cursor, y - 0.15, cursor + length, y + w + 0.13)
             box("poly", xc - pad / 2, y - 0.49, xc + pad / 2, y - 0.15)
             box("licon", xc - 0.085, y - 0.41, xc + 0.085, y - 0.24)
-            if len(item) == 3:
-                ties.append((i + item[2], xc))
+            if "lvt" in item[2:]:
+                box("lvtn", cursor - 0.18, y - 0.18, cursor + length + 0.18, y + w + 0.18)
+            sides = [extra for extra in item[2:] if isinstance(extra, int)]
+            if sides:
+                ties.append((i + sides[0], xc))
             else:
                 box("li", xc - 0.085, down[net], xc + 0.085, y - 0.15)
                 pin(net, xc, down[net])
             cursor += length
+        elif isinstance(item, float):
+            cursor += item
         else:
             end = i in (0, len(spec) - 1)
             size = SD_END if end else SD_IN if item else SD_GAP
@@ -341,7 +348,7 @@ HEIGHT = RAIL_VSS + 0.6
 
 ch_a = channel(Y_BAND + 0.4,  ["az", "vss", "az_n", "vbn_h"])
 ch_a["clamp_ref"] = ch_a["vbn_h"]
-ch_1 = channel(Y_BAND + 4.85, ["az_n", "x", "vdd", "vss", "vin", "clamp_gate", "clamp_ref"])
+ch_1 = channel(Y_BAND + 4.85, ["az_n", "x", "vdd", "vss", "vin", "clamp_ref", "clamp_gate"])
 ch_2 = channel(Y_BAND + 10.55, ["vdd", "clamp_ref", "x", "clamp_gate", "az", "y", "y_n"])
 # Run vss between the outputs and the held biases, and cross vbc_h over the
 # outputs in met3 above a vss plate, to keep the decision swing off the held nodes.
@@ -366,17 +373,22 @@ end = mos(7.6, Y_N1, 1.0, ["clamp_gate", (2, "vbn_h"), None, (2, "vbn_h"), None,
 implant_band("nsdm", 1.2, end, Y_N1, 2.0)
 tap(17.4, Y_N1, 0.3, 1.0, "vss", ch_1, "psdm")
 
-# P1: input pair of fingers between shorted dummies, reference diode, shift diode
+# P1: input pair of fingers with their cascode between shorted dummies,
+# reference diode, shift diode. The cascode's gates sit on the shared drain
+# x, so the drain's strap runs between quiet gates, and the input drains are
+# the uncontacted diffusion between the pairs of gates, 0.5 um for the lvt
+# edge.
 box("nwell", 0, Y_P1 - 1.2, PITCH, Y_P2 + 2.5)
 tap(0.4, Y_P1, 0.3, 2.0, "vdd", ch_2, "nsdm")
-mos(1.2, Y_P1, 2.0, ["vdd", (1, "vdd", -1), "vdd", (1, "vin"), "x", (1, "vin"), "vdd",
-                     (1, "vdd", +1), "vdd"], ch_2, ch_1)
-mos(7.1, Y_P1, 2.0, ["clamp_ref", (2, "clamp_ref"), "vdd", (2, "clamp_ref"), "clamp_ref"], ch_2, ch_1)
-end = mos(12.4, Y_P1, 2.0, ["clamp_gate", (0.5, "clamp_gate"), "clamp_ref", (0.5, "clamp_gate"),
+mos(1.25, Y_P1, 2.0, ["vdd", (1, "vdd", -1), "vdd", (1, "vin"), 0.5, (0.5, "clamp_gate", "lvt"),
+                      "x", (0.5, "clamp_gate", "lvt"), 0.5, (1, "vin"), "vdd", (1, "vdd", +1),
+                      "vdd"], ch_2, ch_1)
+mos(9.0, Y_P1, 2.0, ["clamp_ref", (2, "clamp_ref"), "vdd", (2, "clamp_ref"), "clamp_ref"], ch_2, ch_1)
+end = mos(14.2, Y_P1, 2.0, ["clamp_gate", (0.5, "clamp_gate"), "clamp_ref", (0.5, "clamp_gate"),
                             "clamp_gate", (0.5, "clamp_gate"), "clamp_ref", (0.5, "clamp_gate"),
                             "clamp_gate"], ch_2, ch_1, lvt=True)
-implant_band("psdm", 1.2, end, Y_P1, 2.0)
-tap(16.4, Y_P1, 0.3, 2.0, "vdd", ch_2, "nsdm")
+implant_band("psdm", 1.25, end, Y_P1, 2.0)
+tap(18.2, Y_P1, 0.3, 2.0, "vdd", ch_2, "nsdm")
 
 # P2: upper clamp, trip device, dummy drive and inverter pull-ups
 tap(0.4, Y_P2, 0.3, 2.0, "vdd", ch_3, "nsdm")
@@ -385,9 +397,9 @@ mos(1.4, Y_P2, 2.0, ["x", (0.5, "clamp_gate"), "vss", (0.5, "clamp_gate"), "x",
 mos(5.3, Y_P2, 2.0, ["y", (2, "x"), "vdd"], ch_3, ch_2)
 mos(8.3, Y_P2, 0.42, ["az_n", (0.15, "az"), "vdd"], ch_3, ch_2)
 mos(9.45, Y_P2, 0.42, ["y_n", (1, "y"), "vdd"], ch_3, ch_2)
-end = mos(11.45, Y_P2, 0.84, ["out", (0.15, "y_n"), "vdd"], ch_3, ch_2)
+end = mos(11.45, Y_P2, 0.84, ["out", (0.5, "y_n"), "vdd"], ch_3, ch_2)
 implant_band("psdm", 1.2, end, Y_P2, 2.0)
-tap(12.6, Y_P2, 0.3, 2.0, "vdd", ch_3, "nsdm")
+tap(12.95, Y_P2, 0.3, 2.0, "vdd", ch_3, "nsdm")
 
 
 # ------------------------------------------------------------------------------
@@ -404,7 +416,7 @@ mos(0.5, Y_N2, 1.0, ["x", casc, "sink", sink, "vss", sink, "sink", casc, "x",
                      casc, "sink", sink, "vss", sink, "sink", casc, "x"], ch_4, ch_3)
 mos(13.45, Y_N2, 1.0, ["vdd", (0.5, "vbn_h"), "tail", (2, "vbn_h"), "vss"], above_n2, ch_3)
 mos(17.1, Y_N2, 1.0, ["y", (0.5, "vbc_h"), "tail"], above_n2, ch_3)
-end = mos(18.45, Y_N2, 0.42, ["y_n", (1, "y"), "vss", (0.15, "y_n"), "out"], ch_4, ch_3)
+end = mos(18.45, Y_N2, 0.42, ["y_n", (0.65, "y"), "vss", (0.5, "y_n"), "out"], ch_4, ch_3)
 implant_band("nsdm", 0.5, end, Y_N2, 1.0)
 
 # vin landing

@@ -34,6 +34,7 @@ module adc_logic #(
 
   logic [9:0] count_gray;
   logic       convert_reset, convert_signal, done;
+  logic       open_reset, read_reset, read_signal;
 
   // ----------------------------------------------------------------------------
   // Sequencer
@@ -53,12 +54,25 @@ module adc_logic #(
     .count_gray     (count_gray),
     .convert_reset  (convert_reset),
     .convert_signal (convert_signal),
+    .open_reset     (open_reset),
+    .read_reset     (read_reset),
+    .read_signal    (read_signal),
     .done           (done)
   );
 
   // ----------------------------------------------------------------------------
   // Column slices
   // ----------------------------------------------------------------------------
+
+  // The slices' registers load only on the three strobes of a cycle, so one
+  // gate passes clk to all of them on those counts alone
+  logic column_clk;
+
+  clock_gate column_gate (
+    .clk       (clk),
+    .enable    (open_reset | read_reset | read_signal),
+    .gated_clk (column_clk)
+  );
 
   logic [COLUMNS-1:0][10:0] column_code;
   logic [COLUMNS-1:0]       column_overflow;
@@ -72,7 +86,10 @@ module adc_logic #(
       .count_gray     (count_gray),
       .convert_reset  (convert_reset),
       .convert_signal (convert_signal),
-      .clk            (clk),
+      .clk            (column_clk),
+      .open_reset     (open_reset),
+      .read_reset     (read_reset),
+      .read_signal    (read_signal),
       .code           (column_code[index]),
       .overflow       (column_overflow[index]),
       .valid          (column_valid[index]),

@@ -12,6 +12,9 @@ module column_capture (
   input  logic        convert_reset,
   input  logic        convert_signal,
   input  logic        clk,
+  input  logic        open_reset,
+  input  logic        read_reset,
+  input  logic        read_signal,
   output logic [10:0] code,
   output logic        overflow,
   output logic        valid,
@@ -67,90 +70,60 @@ module column_capture (
   end
 
   // ----------------------------------------------------------------------------
-  // Window bookkeeping
+  // Window results
   // ----------------------------------------------------------------------------
 
-  // The banks are read one clock after their window closes, when no cmp edge
-  // can reach them. cmp is sampled each clock only to flag a window that opened
-  // with cmp already high.
-  logic       cmp_sampled;
-  logic       reset_window_q, signal_window_q;
-  logic       reset_opened, reset_closed, signal_opened, signal_closed;
-  logic [9:0] last_count;
-  logic       reset_early, signal_early;
+  // The sequencer's strobes read a bank in the second count after its window
+  // closes. Its last edge can come as late as the closing clock edge plus the
+  // gate's delay, so the read gets two periods, and the bank then holds until
+  // the other window clears it. The count holds its last value of the window
+  // until then, which is the reading of a bank with no edge. clk only clocks
+  // the strobes' loads, so the array may give it a gate that passes only
+  // those three counts of a cycle. cmp itself is never sampled by clk: a bank
+  // that caught count 0 flags the window early, since its comparator had
+  // decided by the window's first count, which also covers a cmp already high
+  // as the window opened.
+  logic [9:0] held_count;
+  logic [9:0] reset_gray, signal_gray;
+  logic       reset_early_now, signal_early;
   logic [9:0] reset_count;
-  logic       reset_overflow;
+  logic       reset_overflow, reset_early;
   logic [9:0] signal_count;
-  logic       signal_overflow;
 
-  assign reset_opened  = convert_reset & ~reset_window_q;
-  assign reset_closed  = ~convert_reset & reset_window_q;
-  assign signal_opened = convert_signal & ~signal_window_q;
-  assign signal_closed = ~convert_signal & signal_window_q;
-
-  // Window result: 0 when early, full scale when no edge came
-  always_comb begin
-    if (signal_early) begin
-      signal_count    = '0;
-      signal_overflow = 1'b0;
-    end else if (signal_hit) begin
-      signal_count    = gray_to_binary(signal_capture);
-      signal_overflow = 1'b0;
-    end else begin
-      signal_count    = gray_to_binary(last_count);
-      signal_overflow = 1'b1;
-    end
-  end
+  // The count reaches the slice's logic only outside the windows, where it
+  // holds still, so the decoder doesn't toggle with every count
+  assign held_count      = (convert_reset | convert_signal) ? '0 : count_gray;
+  assign reset_gray      = reset_hit  ? reset_capture  : held_count;
+  assign signal_gray     = signal_hit ? signal_capture : held_count;
+  assign reset_early_now = reset_hit  & (reset_capture  == '0);
+  assign signal_early    = signal_hit & (signal_capture == '0);
+  assign signal_count    = gray_to_binary(signal_gray);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      cmp_sampled     <= 1'b0;
-      reset_window_q  <= 1'b0;
-      signal_window_q <= 1'b0;
-      last_count      <= '0;
-      reset_early     <= 1'b0;
-      signal_early    <= 1'b0;
-      reset_count     <= '0;
-      reset_overflow  <= 1'b0;
-      code            <= '0;
-      overflow        <= 1'b0;
-      early           <= 1'b0;
-      valid           <= 1'b0;
+      reset_count    <= '0;
+      reset_overflow <= 1'b0;
+      reset_early    <= 1'b0;
+      code           <= '0;
+      overflow       <= 1'b0;
+      early          <= 1'b0;
+      valid          <= 1'b0;
     end else begin
-      cmp_sampled     <= cmp;
-      reset_window_q  <= convert_reset;
-      signal_window_q <= convert_signal;
+      if (open_reset)
+        valid <= 1'b0;
 
-      if (convert_reset || convert_signal)
-        last_count <= count_gray;
-
-      if (reset_opened) begin
-        reset_early <= cmp_sampled;
-        valid       <= 1'b0;
-      end
-
-      if (signal_opened)
-        signal_early <= cmp_sampled;
-
-      if (reset_closed) begin
-        if (reset_early) begin
-          reset_count    <= '0;
-          reset_overflow <= 1'b0;
-        end else if (reset_hit) begin
-          reset_count    <= gray_to_binary(reset_capture);
-          reset_overflow <= 1'b0;
-        end else begin
-          reset_count    <= gray_to_binary(last_count);
-          reset_overflow <= 1'b1;
-        end
+      if (read_reset) begin
+        reset_count    <= gray_to_binary(reset_gray);
+        reset_overflow <= ~reset_hit;
+        reset_early    <= reset_early_now;
       end
 
       // Digital CDS. With no reset decision the difference means nothing, so
       // the code is pinned to the top of the range and flagged.
-      if (signal_closed) begin
+      if (read_signal) begin
         code     <= reset_overflow ? RESET_OVERFLOW_CODE
                                    : {1'b0, signal_count} - {1'b0, reset_count};
-        overflow <= reset_overflow | signal_overflow;
+        overflow <= reset_overflow | ~signal_hit;
         early    <= reset_early | signal_early;
         valid    <= 1'b1;
       end

@@ -32,6 +32,9 @@ module timing_generator #(
   output logic [9:0] count_gray,
   output logic       convert_reset,
   output logic       convert_signal,
+  output logic       open_reset,
+  output logic       read_reset,
+  output logic       read_signal,
   output logic       done
 );
 
@@ -133,6 +136,9 @@ module timing_generator #(
       count_gray     <= '0;
       convert_reset  <= 1'b0;
       convert_signal <= 1'b0;
+      open_reset     <= 1'b0;
+      read_reset     <= 1'b0;
+      read_signal    <= 1'b0;
       done           <= 1'b0;
     end else begin
       phase       <= next_phase;
@@ -169,6 +175,13 @@ module timing_generator #(
       convert_reset  <= next_phase == CONVERT_RESET_PHASE;
       convert_signal <= next_phase == CONVERT_SIGNAL_PHASE;
       done           <= next_phase == END_PHASE && next_index == 10'(END_OF_CYCLE - 1);
+
+      // Column strobes, each high for one count: the reset window's first
+      // count, and the second count after each window, when the capture
+      // banks have had two periods to settle
+      open_reset  <= next_phase == CONVERT_RESET_PHASE && next_index == '0;
+      read_reset  <= next_phase == TRANSFER_PHASE && next_index == 10'd1;
+      read_signal <= next_phase == END_PHASE && next_index == 10'd1;
 
       // Count in the windows, hold full scale after them, zero elsewhere
       case (next_phase)

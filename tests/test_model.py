@@ -178,12 +178,13 @@ def test_swapped_gray_bit_fails_the_decode_test():
 
 def test_edge_inside_a_window_reads_its_count():
     assert model.capture(OPEN_NS + 125.0, 64) == model.Capture(12, False, False)
-    assert model.capture(OPEN_NS + 2.0, 64) == model.Capture(0, False, False)
+    assert model.capture(OPEN_NS + 12.0, 64) == model.Capture(1, False, False)
     assert model.capture(OPEN_NS + 1023 * 10 + 5.0, 1024) == model.Capture(1023, False, False)
 
 
-def test_edge_before_the_window_is_early():
+def test_edge_before_the_first_count_ends_is_early():
     assert model.capture(OPEN_NS - 3.0, 64) == model.Capture(0, False, True)
+    assert model.capture(OPEN_NS + 2.0, 64) == model.Capture(0, False, True)
     assert model.capture(0.0, 128) == model.Capture(0, False, True)
 
 
@@ -386,7 +387,8 @@ def expected_word(reset_ns, signal_ns, window):
             return 0, 0, 1
         if edge is None or edge >= OPEN_NS + 10.0 * length:
             return length - 1, 1, 0
-        return int((edge - OPEN_NS) // 10.0), 0, 0
+        count = int((edge - OPEN_NS) // 10.0)
+        return count, 0, int(count == 0)
     reset = window_count(reset_ns, 64)
     signal = window_count(signal_ns, (128, 1024)[window])
     code = 1023 if reset[1] else signal[0] - reset[0]

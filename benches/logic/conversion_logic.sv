@@ -29,6 +29,7 @@ module conversion_logic (
 );
 
   logic [9:0] count_gray;
+  logic       open_reset, read_reset, read_signal;
 
   timing_generator timing (
     .clk            (clk),
@@ -44,6 +45,9 @@ module conversion_logic (
     .count_gray     (count_gray),
     .convert_reset  (convert_reset),
     .convert_signal (convert_signal),
+    .open_reset     (open_reset),
+    .read_reset     (read_reset),
+    .read_signal    (read_signal),
     .done           (done)
   );
 
@@ -54,6 +58,9 @@ module conversion_logic (
     .convert_reset  (convert_reset),
     .convert_signal (convert_signal),
     .clk            (clk),
+    .open_reset     (open_reset),
+    .read_reset     (read_reset),
+    .read_signal    (read_signal),
     .code           (code),
     .overflow       (overflow),
     .valid          (valid),

@@ -44,6 +44,7 @@ module column_capture_tb;
   logic        px_rst, px_tx, az, bs, ramp_rst, ramp_run;
   logic [9:0]  count_gray;
   logic        convert_reset, convert_signal, done;
+  logic        open_reset, read_reset, read_signal;
   logic [10:0] code;
   logic        overflow, valid, early;
 
@@ -61,6 +62,9 @@ module column_capture_tb;
     .count_gray     (count_gray),
     .convert_reset  (convert_reset),
     .convert_signal (convert_signal),
+    .open_reset     (open_reset),
+    .read_reset     (read_reset),
+    .read_signal    (read_signal),
     .done           (done)
   );
 
@@ -71,6 +75,9 @@ module column_capture_tb;
     .convert_reset  (convert_reset),
     .convert_signal (convert_signal),
     .clk            (clk),
+    .open_reset     (open_reset),
+    .read_reset     (read_reset),
+    .read_signal    (read_signal),
     .code           (code),
     .overflow       (overflow),
     .valid          (valid),
@@ -197,6 +204,10 @@ module column_capture_tb;
       option_count[0] = int'((rise - open_ps) / PERIOD_PS);
       option_overflow[0] = 0; option_early[0] = 0;
     end
+
+    // A decision by the window's first count reads early
+    for (int option = 0; option < options; option++)
+      option_early[option] = option_count[option] == 0 && !option_overflow[option];
   endtask
 
   // ----------------------------------------------------------------------------
