@@ -32,12 +32,21 @@ build/layout/comparator.gds: layout/comparator.py
 flow:
 	$(PYTHON) benches/logic_flow.py --build
 
-# tests, then every configuration signed off whole
-check: test layout
-	@status=0; \
-	for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config || status=1; \
-	done; \
+# tests, then every configuration signed off whole. The flow, the longest
+# single run, is started first in the background; the logic_flow bench waits
+# for it and judges its results, or runs it again if they are stale.
+check:
+	@mkdir -p build; \
+	$(PYTHON) benches/logic_flow.py --build > build/flow_build.log 2>&1 & flow=$$!; \
+	status=0; \
+	if $(MAKE) --no-print-directory test layout; then \
+		for config in $(CONFIGS); do \
+			$(SIGNOFF) run $$config || status=1; \
+		done; \
+	else \
+		status=1; \
+	fi; \
+	wait $$flow || echo "check: the flow build failed, see build/flow_build.log" >&2; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

@@ -51,17 +51,14 @@ the array shift. At the passive crossings the offset bench runs each of the
 2. Results
 ==========
 
-The table below gives the figures of ``make crossings`` on a copy of the
-tree whose cells, layout and benches are those of commit ba9bb36 (the
-comparator extracted from its layout, the other blocks from their
-schematics, the array in place). The offset bench at the passive crossings
-ran afterwards, with the script's samples run side by side, on the tree of
-commit c0e3bb3, whose comparator layout adds a vss shield between the col
-wire and the held vbn riser. Every figure that was measured meets its limit
-(trim range 15 %, phase margin 60 deg, power-up wait 50 us, noise 500 uV,
-offset sigma 2 mV, reset crossing mean -/+ 3 sigma within 6.83 to 56.17
-counts, code error 2 LSB, array shift 0.5 LSB, follower gain 0.75). The
-noise stretch goal of 350 uV is missed at ss_1v7_70c and ff_1v7_70c.
+The table below gives the figures of ``make crossings`` on the clean clone
+of commit 6e1b316 that its sign-off run used (the comparator extracted from
+its layout, with its input cascode, the other blocks from their schematics,
+the array in place). Every figure that was measured meets its limit (trim
+range 15 %, phase margin 60 deg, power-up wait 50 us, noise 500 uV, offset
+sigma 2 mV, reset crossing mean -/+ 3 sigma within 6.83 to 56.17 counts,
+code error 2 LSB, array shift 0.5 LSB, follower gain 0.75). The noise
+stretch goal of 350 uV is missed at every crossing but ff_1v9_0c.
 
 .. list-table::
    :header-rows: 1
@@ -86,73 +83,75 @@ noise stretch goal of 350 uV is missed at ss_1v7_70c and ff_1v7_70c.
      - 19.9
      - 19.9
    * - Auto-zero phase margin (deg)
-     - 90.9
-     - 90.2
-     - 90.9
-     - 89.4
-     - 92.2
+     - 89.6
+     - 88.5
+     - 89.5
+     - 88.0
+     - 90.8
    * - Power-up settling (us)
      - 33.9
      - 31.0
      - 29.3
-     - 31.4
-     - 33.1
+     - 31.5
+     - 33.2
    * - Offset sigma, 30 samples (mV)
-     - 0.73
-     - 0.63
-     - 0.55
-     - 0.77
-     - 0.56
+     - 0.47
+     - 0.43
+     - 0.39
+     - 0.48
+     - 0.36
    * - Reset crossing, mean -/+ 3 sigma (counts)
-     - 17.8 to 33.1
-     - 16.9 to 30.4
-     - 16.4 to 28.1
-     - 17.8 to 34.3
-     - 16.7 to 27.3
+     - 20.3 to 29.8
+     - 18.5 to 27.5
+     - 16.9 to 25.1
+     - 20.2 to 30.1
+     - 17.7 to 25.1
    * - Pixel noise, estimate (uV rms)
-     - 373
-     - 368
-     - 309
-     - 335
-     - 337
+     - 393
+     - 391
+     - 329
+     - 352
+     - 358
    * - Row noise, estimate (uV rms)
-     - 63
-     - 63
+     - 64
+     - 64
      - 58
-     - 58
+     - 59
      - 63
    * - Code error, 0, 24 and 64 codes (LSB)
-     - -0.62 to 0.96
+     - -0.49 to 0.38
      - -0.67 to 0.62
-     - -1.01 to 1.55
-     - -0.84 to 0.73
-     - 0.29 to 1.35
+     - -0.89 to 0.55
+     - -0.76 to 0.16
+     - 0.29 to 0.92
    * - Array shift (LSB)
-     - -0.31 to -0.01
-     - -0.18 to 0.08
-     - -0.14 to 0.22
-     - -0.23 to 0.16
-     - -0.22 to 0.15
+     - -0.28 to -0.19
+     - -0.19 to -0.16
+     - -0.14 to -0.06
+     - -0.20 to -0.02
+     - -0.23 to -0.09
    * - Follower gain
      - 0.885 to 0.889
-     - 0.887 to 0.892
+     - 0.887 to 0.893
      - 0.895 to 0.901
      - 0.888 to 0.891
      - 0.892 to 0.896
    * - Comparator delay as the bench times it (counts)
-     - 27.6
-     - 26.0
-     - 22.8
-     - 26.2 to 26.3
-     - 23.8 to 23.9
+     - 28.1
+     - 26.3 to 26.4
+     - 22.7 to 22.8
+     - 26.4
+     - 24.1
 
 3. Findings
 ===========
 
 No block stopped working or missed a binding row at a crossing. The widest
-code error, 1.55 LSB, comes at ff, 1.9 V and 0 C, and the longest
-comparator delay, 27.6 counts, at ss, 1.7 V and 70 C, where the reset
-crossing's three-sigma span still ends 23 counts inside its bound.
+code error, -0.89 LSB, comes at ff, 1.9 V and 0 C, and the longest
+comparator delay, 28.1 counts, at ss, 1.7 V and 70 C, where the reset
+crossing's three-sigma span still ends 26 counts inside its bound. Before
+the input cascode (commits ba9bb36 and c0e3bb3) the same crossings read a
+code error of up to 1.55 LSB and offset sigmas of 0.55 to 0.77 mV.
 
 An earlier run of the noise bench, on the schematic of commit e685fad,
 stopped at ff, 1.9 V and 0 C, because its secant search for the decision

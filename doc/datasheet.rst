@@ -23,8 +23,9 @@ conversion from the signal conversion, in a 128-count or a 1024-count
 signal window.
 
 The comparator samples its load bias under bs and holds it through both
-conversions, and its first-stage output is clamped on both sides, so a
-decision reaches neither the bias lines nor the ramp's load by more than a
+conversions, its first-stage output is clamped on both sides, and a
+low-threshold cascode keeps that output's swing off the input, so a
+decision reaches neither the bias lines nor the ramp by more than a
 fraction of an LSB. The ramp generator integrates on about 81 pF, four
 fifths of the ramp's load, and a 6-bit trim sets its slope at each die.
 The curves in this datasheet are drawn by doc/plot_curves.py (``make
@@ -117,7 +118,7 @@ One conversion cycle runs as follows, in counts of 10 ns.
      - N_rst captured
    * - Transfer
      - 50
-     - ramp_run low, px_tx high
+     - ramp_run low, px_tx high, N_rst read at its second count
    * - Ramp reset
      - 40
      - ramp_rst high
@@ -129,7 +130,7 @@ One conversion cycle runs as follows, in counts of 10 ns.
      - N_sig captured
    * - End
      - 10
-     - code valid
+     - code loaded at its second count, then read out
 
 A cycle is 498 counts (4.98 us), or 1394 counts with the 1024-count window.
 The first conversion must start no earlier than 50 us after the supplies and
@@ -141,11 +142,12 @@ the reference current are up.
 The table below gives every row of the specification with its limit and its
 worst figure over the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, passives
 high) and ff_hot (1.9 V, 70 C, passives low). Every figure comes from
-``signoff run signoff/adc.toml`` on commit 1f27b51, run by .ci/run on a clean
+``signoff run signoff/adc.toml`` on commit 6e1b316, run by .ci/run on a clean
 clone. "Extracted" means the comparator was simulated from its extracted
 layout and the other blocks from their schematics, with the column inside
 its array; "model" means the behavioural model with its parameters from that
-run's block simulations; "Icarus" means the logic alone.
+run's block simulations; "Icarus" means the logic alone, and "flow" the
+routed logic of 8 columns from the kit's stock OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
@@ -158,27 +160,27 @@ run's block simulations; "Icarus" means the logic alone.
      - Status
    * - Code error, dark and low light (LSB)
      - within 2
-     - 1.04 (ff_hot)
+     - 0.68 (ss_cold)
      - extracted
      - met
    * - Random noise at the pixel output (uV rms)
      - 500
-     - 368 (ff_hot)
+     - 390 (ff_hot)
      - extracted, estimate
      - met
    * - Same, stretch goal (uV rms)
      - 350
-     - 368 (ff_hot)
+     - 390 (ff_hot)
      - extracted, estimate
      - missed
    * - Column offset sigma (mV)
      - 2
-     - 0.65 (tt, 30 samples)
+     - 0.43 (tt, 30 samples)
      - extracted
      - met
    * - Trimmed slope error over supply and temperature (%)
      - within 0.5
-     - -0.30 (ff_hot, 0 C, 1.7 V)
+     - -0.31 (ff_hot, 0 C, 1.7 V)
      - schematic
      - met
    * - Trim range up and down (%)
@@ -188,17 +190,17 @@ run's block simulations; "Icarus" means the logic alone.
      - met
    * - Ramp INL over 600 mV (LSB)
      - 0.5
-     - 0.544 (ff_hot)
+     - 0.284 (ff_hot)
      - extracted
-     - missed
+     - met
    * - Auto-zero phase margin (deg)
      - 60
-     - 90.2 (ff_hot)
+     - 88.6 (ff_hot)
      - extracted
      - met
    * - Column power (uW)
      - 15
-     - 8.23 (tt)
+     - 8.22 (tt)
      - extracted
      - met
    * - Ramp generator power (uW)
@@ -206,11 +208,11 @@ run's block simulations; "Icarus" means the logic alone.
      - 13.1 (tt)
      - schematic
      - met
-   * - Counter power (uW)
+   * - Counter power, 8 columns at 100 MHz (uW)
      - reported
-     - not built
-     -
-     - open
+     - 95 (tt)
+     - flow
+     - reported
    * - Model less transistor codes (LSB)
      - within 1
      - -1 (tt, ff_hot)
@@ -218,9 +220,9 @@ run's block simulations; "Icarus" means the logic alone.
      - met
    * - Converter INL, 1024-count window (LSB)
      - 1, goal
-     - 1.57 (ff_hot)
+     - 0.29 (ff_hot)
      - model
-     - missed
+     - met
    * - Logic bench mismatches
      - 0
      - 0 of 120 conversions
@@ -231,20 +233,30 @@ run's block simulations; "Icarus" means the logic alone.
      - 0
      - Icarus
      - met
-   * - Logic flow: routing, period, derate, slacks
-     - 0, 10 ns, 5 %, 0 ns
-     - not built
-     -
-     - open
+   * - Logic flow: route violations, period, derate
+     - 0, 10 ns, 5 %
+     - 0, 10 ns, 5 %
+     - flow
+     - met
+   * - Logic flow: setup and hold slack, slow corner (ns)
+     - 0
+     - 0.238 and 0.487
+     - flow
+     - met
+   * - Logic flow: setup and hold slack, fast corner (ns)
+     - 0
+     - 1.386 and 0.179
+     - flow
+     - met
 
 The project's row on the trim law, which the model's slope table assumes
-straight between the codes it measures, reads at most 0.0012 % against its
+straight between the codes it measures, reads at most 0.0009 % against its
 0.05 % bound. The project's own rows from the design review are met on the
 same run:
-follower gain 0.887 at least, array shift within -0.34 and 0.20 LSB,
-trimmed slope error of every mismatch sample within -0.37 and 0.34 %,
-offset sigma at most 0.66 mV at every corner, reset crossing mean -/+ 3
-sigma within 16.5 and 31.4 counts, power-up settling at most 33.2 us, and an
+follower gain 0.887 at least, array shift within -0.32 and -0.05 LSB,
+trimmed slope error of every mismatch sample within -0.38 and 0.36 %,
+offset sigma at most 0.43 mV at every corner, reset crossing mean -/+ 3
+sigma within 17.7 and 28.0 counts, power-up settling at most 33.2 us, and an
 above-reset pixel read as early.
 
 5. Noise
@@ -264,37 +276,37 @@ and cut-off. The table below gives its figures from the same run.
      - ss_cold
      - ff_hot
    * - Pixel noise with digital CDS (uV rms)
-     - 341
-     - 313
-     - 368
+     - 358
+     - 327
+     - 390
    * - Same without digital CDS (uV rms)
-     - 521
-     - 468
-     - 585
+     - 543
+     - 486
+     - 616
    * - Row noise from the shared blocks (uV rms)
      - 60
      - 58
-     - 63
+     - 64
    * - Bias block's share of the pixel noise (%)
-     - 3.1
-     - 3.4
-     - 2.9
+     - 2.8
+     - 3.2
+     - 2.7
    * - Ramp noise at the pixel output (uV rms)
      - 3.9
      - 3.6
      - 4.1
    * - Comparator white level at the decision (nV/rtHz)
      - 51
-     - 47
-     - 58
+     - 46
+     - 57
    * - Comparator flicker corner (kHz)
-     - 184
-     - 213
-     - 154
+     - 176
+     - 204
+     - 145
    * - Comparator cut-off at the decision (MHz)
-     - 4.6
-     - 4.6
-     - 4.2
+     - 4.9
+     - 4.8
+     - 4.5
 
 The bench also splits the decision-point noise power above 2 kHz among the
 blocks, which is the budget by source below. The next stage, the ramp
@@ -309,21 +321,21 @@ generator and the other 319 columns hold less than 0.01 % each.
      - ss_cold
      - ff_hot
    * - Comparator
-     - 87.1
-     - 86.4
-     - 87.5
+     - 87.6
+     - 86.9
+     - 88.0
    * - Pixel sink
-     - 5.6
-     - 5.9
      - 5.4
+     - 5.7
+     - 5.2
    * - Pixel follower
+     - 4.1
      - 4.2
-     - 4.2
-     - 4.2
+     - 4.1
    * - Bias block (row noise)
-     - 3.1
-     - 3.4
-     - 2.9
+     - 2.8
+     - 3.2
+     - 2.7
 
 The row noise above adds the bias block's share of the pixel noise to the
 ramp's noise, both common to every column of a row.
@@ -345,13 +357,13 @@ reset crossing it sets are as follows.
      - ss_cold
      - ff_hot
    * - Offset mean and sigma (mV)
-     - 7.00 and 0.65
-     - 7.40 and 0.66
-     - 6.45 and 0.61
+     - 6.82 and 0.43
+     - 7.26 and 0.41
+     - 6.23 and 0.42
    * - Reset crossing mean and sigma (counts)
-     - 23.9 and 2.3
-     - 24.4 and 2.3
-     - 22.9 and 2.1
+     - 23.2 and 1.5
+     - 23.8 and 1.4
+     - 22.0 and 1.4
 
 The offset limit of 2 mV is 6.83 counts, so a mean less three sigmas of at
 least 6.83 counts, and a mean plus three sigmas of at most 56.17, keep four
@@ -376,7 +388,7 @@ the codes left at each end.
      - ff_hot
    * - Slope at code 0, 32 and 63 (V/ms)
      - 46.0, 57.4, 68.5
-     - 41.0, 51.2, 61.0
+     - 41.0, 51.1, 61.0
      - 52.0, 64.9, 77.4
    * - Chosen code, nominal
      - 35
@@ -395,8 +407,8 @@ the codes left at each end.
      - -12.7
      - +10.7
 
-The trim law departs from a straight line by at most 0.0012 % (model
-bench), and the trimmed slope stays within -0.30 and -0.16 % over 1.7 to 1.9
+The trim law departs from a straight line by at most 0.0009 % (model
+bench), and the trimmed slope stays within -0.31 and -0.17 % over 1.7 to 1.9
 V and 0 to 70 C.
 
 .. image:: plots/trim_law.png
@@ -405,7 +417,7 @@ V and 0 to 70 C.
 ======================
 
 The first stage refers its input to the column supply, so a supply step
-between the two decisions moves the code by 4.77 to 4.89 LSB per mV. To
+between the two decisions moves the code by 4.76 to 4.88 LSB per mV. To
 keep that share of the code noise under 0.5 LSB rms, the column supply's
 noise between the decisions (about 2 us apart) must stay below about 0.1 mV
 rms. After power-up the bias lines and the ramp reference settle within
@@ -418,10 +430,7 @@ rms. After power-up the bias lines and the ramp reference settle within
 The full-range transfer in the 1024-count window comes from the behavioural
 model, with its parameters from the block simulations of the same run. Its
 INL at the column, the converter's own input, against the best-fit line is
-0.50 LSB at tt, 0.47 at ss_cold and 1.57 at ff_hot. At ff_hot the model
-bench's ramp record caught the array's decision kick at count 22 as a
-single sample 2.33 LSB off its line, and the model carries it into the
-codes near it. The model takes the follower's gain as falling by 2.5 to 3.3
+0.26 LSB at tt, 0.24 at ss_cold and 0.29 at ff_hot. The model takes the follower's gain as falling by 2.5 to 3.3
 % per volt of floating-diffusion fall, and it reads within one code of the
 transistors at 12, 40, 90 and 500 codes at every corner. On transistors,
 an input of about 880 codes in the long window reads within 0.51 and 1.82
@@ -430,8 +439,9 @@ LSB of its expected code.
 .. image:: plots/model_transfer.png
 
 The ramp's own deviation from its best-fit line, from the INL bench, is
-below. Its first 30 counts sit up to half an LSB high, because the ramp
-falls behind as the whole array decides at its reset level.
+below. Its first 25 counts sit up to 0.28 LSB high, what is left of the
+ramp's lag as the whole array decides at its reset level, and the span
+bows by about 0.2 LSB as the decided array's input capacitance falls.
 
 .. image:: plots/ramp_inl.png
 
@@ -442,16 +452,51 @@ The comparator is a column strip 20.61 um wide and 74.20 um tall (1529.3
 um2), drawn by layout/comparator.py. col and ramp enter at the bottom edge
 and out leaves at the top, and the supplies and bias lines cross on metal 3,
 so columns abut. C_C and C_R are three MIM units in a C, R, C column inside a
-ring of twelve dummy units. It passes the kit's KLayout deck and Magic's full
-rules with no error and matches its schematic.
+ring of twelve dummy units. The input fingers and their low-threshold
+cascodes share one strip, with shorted dummy gates at its ends. It passes
+the kit's KLayout deck and Magic's full rules with no error and matches its
+schematic.
 
 .. image:: plots/comparator_layout.png
 
 11. Logic
 =========
 
-adc_logic holds the timing generator, one capture slice a column and the
-word readout. Its logic bench checked 120 conversions of 8 columns against
-the model with no mismatch, and its reset test found no unknown output. The
-stock OpenROAD flow is not part of the project yet, so no area, timing or
-counter power is given here.
+adc_logic holds the timing generator, one capture slice a column, the
+slices' clock gate and the word readout. Its logic bench checked 120
+conversions of 8 columns against the model with no mismatch, and its reset
+test found no unknown output.
+
+The kit's stock OpenROAD flow (sky130hd, ``make flow``) hardens adc_logic
+with 8 columns at a 10 ns clock with a 5 % early and late derate, repaired
+at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners. Every
+slice is the same, so only the shared count, strobe and gated clock lines
+grow with the array's 320 columns. The figures below come from the same
+sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Core area, 8 columns (um2)
+     - 60 360
+   * - Route violations
+     - 0
+   * - Setup and hold slack, slow corner (ns)
+     - 0.238 and 0.487
+   * - Setup and hold slack, fast corner (ns)
+     - 1.386 and 0.179
+   * - Logic power over a conversion cycle, tt, 100 MHz (uW)
+     - 868
+   * - Of it in the clock tree (uW)
+     - 521
+   * - Of it in the counter: Gray count, its lines and the capture banks (uW)
+     - 95
+
+The slices' registers load only on three sequencer strobes a cycle, through
+one clock gate for all of them, so the clock tree serves mainly the
+sequencer and the readout. A capture bank is read two counts after its
+window closes, and a bank that caught count 0 flags its window early, so no
+clk register samples the comparator.

@@ -539,7 +539,9 @@ says otherwise.
        a delay of 26.1 counts, and the noise bench at tt 357.8 uV (341
        before, against 500). At ss_cold xi sits at 0.87 V, x at 0.57 V at
        the decision and clamp_gate at 0.11 V, so both the input device and
-       its cascode stay saturated (INL deck probe).
+       its cascode stay saturated (INL deck probe). In the sign-off run of
+       commit 6e1b316 every row was met and the ramp INL row left
+       signoff/pending.
    * - 55
      - adc_logic
      - In the flow's first cut each column slice read its capture banks

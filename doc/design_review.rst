@@ -329,3 +329,57 @@ be wrong. The table below gives each departure and the run behind it.
        The same run put the reset crossing's three-sigma span at 17.7 to
        31.4 counts against the row's 6.83 to 56.17. A shorter delay needs
        a wider first-stage bandwidth, which the noise row pays for.
+
+5. Review of the comparator change for the ramp INL
+===================================================
+
+The ramp INL row was missed on the drawn comparator after three recorded
+attempts (note 46 of the Design notes of the ADC column). The change that
+meets it adds devices to the comparator, so it was reviewed against every
+row that the comparator bears on before it was signed off. Each item below
+gives the risk, what was read or run, and the check that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Risk of the change
+     - Analysis
+     - Covered by
+   * - C1
+     - The input cascode takes headroom from the input device at 1.7 V and
+       0 C, where the auto-zero level is lowest.
+     - The INL deck at ss_cold on the extracted change put xi at 0.87 V,
+       x at 0.57 V at the decision and 0.71 V at the upper clamp, and
+       clamp_gate at 0.11 V: the input device has 0.83 V across it and the
+       cascode 0.16 V at the clamp and 0.3 V at the decision, both above
+       the weak-inversion saturation voltage. The plan allows the cascode
+       (its section on the array), beside the clamps that V1 asked for.
+     - ``conversion`` (code error and delay at every corner) and ``offset``
+       (reset crossing and offset sigma at every corner). In the sign-off
+       run of commit 6e1b316 the code error read -0.67 to 0.68 LSB, the
+       offset sigma 0.41 to 0.43 mV (0.61 to 0.66 before) and the reset
+       crossing's three-sigma span 17.7 to 28.0 counts.
+   * - C2
+     - The cascode adds a pole at xi inside the auto-zero loop.
+     - Estimated from the cascode's transconductance over about 1 fF of
+       uncontacted diffusion, the pole sits far above the loop's crossover.
+     - ``az_loop`` (row ``az_phase_margin``) in the array and alone: 88.6
+       to 90.2 deg in the array in the same run, against 90.2 to 91.3
+       before.
+   * - C3
+     - The cascode's own noise and the first stage's higher output
+       resistance change the decision noise.
+     - The noise bench at tt read 357.8 uV against 341 uV before (limit
+       500). The 350 uV stretch goal is missed at tt as well as ff_hot.
+     - ``noise`` (row ``noise``, stretch row reported): 358, 327 and 390
+       uV at tt, ss_cold and ff_hot in the same run.
+   * - C4
+     - The longer output inverter slows the comparator's edge into the
+       capture logic and its return after each ramp reset.
+     - The conversion bench at ff_hot read 26.1 counts of delay, against
+       25.9 to 26.0 before the change.
+     - ``conversion`` (``delay_counts``, 24.5 to 26.2 counts in the same
+       run), the project's row ``reset_window_margin``, and the array fault
+       ``held_bias_on_lines``, still caught.
