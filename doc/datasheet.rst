@@ -434,7 +434,10 @@ INL at the column, the converter's own input, against the best-fit line is
 % per volt of floating-diffusion fall, and it reads within one code of the
 transistors at 12, 40, 90 and 500 codes at every corner. On transistors,
 an input of about 880 codes in the long window reads within 0.51 and 1.82
-LSB of its expected code.
+LSB of its expected code. The conversion bench takes that code from the
+column's settled level before each lead-in, so the error includes the
+floating diffusion's droop and the column's settling over the window,
+about 1.6 LSB by 490 codes (design notes 57).
 
 .. image:: plots/model_transfer.png
 

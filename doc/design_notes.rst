@@ -561,7 +561,36 @@ says otherwise.
        holds its last value until then in place of each slice's copy, and
        it reaches the slices' decoders only outside the windows. The
        constraints give those reads two periods. A bank that caught count
-       0 flags its window early, so no clk register samples cmp. The flow
-       on 8 columns then met every row (setup slack 0.22 ns at the slow
-       corner) with 0.92 mW of logic power at tt, 0.54 mW of it in the
-       clock tree, which now serves the sequencer and the readout.
+       0 flags its window early, so no clk register samples cmp. In the
+       sign-off run of commit 6e1b316 the flow on 8 columns met every row
+       (setup slack 0.238 ns at the slow corner), and the logic drew 868
+       uW at tt, 521 uW of it in the clock tree, which now serves the
+       sequencer and the readout.
+   * - 56
+     - logic benches
+     - Building the logic bench, every word of the first conversion came
+       out unknown when rst_n was low from time 0. A capture bank is
+       cleared on the falling edge of its clear, rst_n with the other
+       window, and an event simulator may pass a net's step from unknown
+       to 0 at time 0 before the bank's process waits on it. The reset
+       bank's next clear comes only with the first signal window, so its
+       first reset capture stayed unknown. In silicon the clear is a level
+       and holds the bank from the start.
+     - The Icarus benches pull rst_n low 1 ns into the run, and the
+       conversion bench's first cycle is a warm-up in the short window.
+       The RTL is left as it is, since the race exists only at time 0 of a
+       simulation.
+   * - 57
+     - conversion bench
+     - Building the model bench, the transistor codes of large inputs read
+       above their expected codes by more than the model's. The
+       conversion bench takes each decision's expected code from the
+       column's settled level 0.5 count before each lead-in, and by a
+       decision at 490 codes the floating diffusion's droop and the
+       column's settling had moved the column by about 0.46 mV (1.6 LSB)
+       more (model bench runs on commit ea654c1).
+     - Kept as the definition: the code error that the bench prints, and
+       the full-range error among it, counts the droop and settling over
+       the window as the converter's own error, since the pixel's level is
+       the one before the conversion. The datasheet says so where it gives
+       the full-range error, and the model carries the droop.

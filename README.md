@@ -90,7 +90,7 @@ OpenROAD flow of adc_logic with 8 columns.
 | Bias block power, shared (uW) | reported | 8.3 | | |
 | Code shift per mV of column supply (LSB/mV) | reported | 4.88 | 4.76 | 4.82 |
 | Comparator delay as the bench times it (counts) | reported | 25.1 to 25.2 | 24.5 | 26.1 to 26.2 |
-| Full-range input (about 880 codes), error (LSB) | reported | 0.59 to 1.34 | 1.04 to 1.82 | 0.51 to 1.38 |
+| Full-range input (about 880 codes), error with the pixel's droop over the window (LSB) | reported | 0.59 to 1.34 | 1.04 to 1.82 | 0.51 to 1.38 |
 | Full-range shift, dark row less flat row (LSB) | goal 1 | -0.63 | -0.36 | -0.49 |
 | Model less transistor codes, 12 to 500 codes (LSB) | within 1 | -1 to 0 | 0 | -1 to 0 |
 | Converter INL over the 1024-count window, model (LSB) | goal 1 | 0.26 | 0.24 | 0.29 |
@@ -185,12 +185,15 @@ the column caught (the trim's top branch at half weight by the trim range,
 the held bias wired onto the lines by the array shift, two Gray bits
 swapped by the logic bench, and trim bit 2 at twice its weight by the
 project's row on the trim law) and the comparator's layout fault caught by
-LVS. signoff/pending keeps two finds of the project's own, neither a row of
-the specification. The flow started there only after 7.5 minutes of
-simulation and ended the run; `make check` now starts it first, in the
-background, and the commit after 6e1b316 makes that change and the
-documents' figures. `make crossings` on the same clone found every
-binding row met at the corner crossings (doc/crossings.rst).
+LVS. The flow started there only after 7.5 minutes of simulation and ended
+the run, so `make check` now starts it first, in the background. The run on
+commit 6f38a93, which makes that change and gives the documents the figures
+above, took 29.1 minutes with the same verdicts, faults and figures. The
+commits after it change documents and signoff/pending only: the two finds
+of the project's own that the list kept, neither a row of the
+specification, are now design notes 56 and 57, and the list is empty.
+`make crossings` on the clone of 6e1b316 found every binding row met at the
+corner crossings (doc/crossings.rst).
 
 ## 6. Contents
 
