@@ -181,8 +181,8 @@ def simulate(folder, netlist, columns, kit):
 #   the Gray count registers (clocked by clk, and driving a capture bank),
 #   the combinational cells that compute their next value,
 #   every cell from the count registers up to the registers they reach
-#     (count line buffers, the banks' hold multiplexers, the capture and
-#     last-count registers),
+#     (count line buffers, the banks' hold multiplexers and capture
+#     registers, and the slices' count gates, decoders and read registers),
 #   the banks' hit registers and the gates that clock the banks.
 # The sequencer's own registers (phase index, phase, window) and the clk tree
 # are not counted, nor is the readout.
