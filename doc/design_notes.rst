@@ -594,3 +594,41 @@ says otherwise.
        the window as the converter's own error, since the pixel's level is
        the one before the conversion. The datasheet says so where it gives
        the full-range error, and the model carries the droop.
+   * - 58
+     - comparator layout
+     - Drawing the input cascode into the input strip, the first cut broke
+       the li and mcon spacing rules where the cascode gates' straps came
+       down to clamp_gate, one track above vin, beside the auto-zero
+       switch's vin strap, and the second input gate's pin sat 0.185 um
+       from the dummy's vin contact. LVS then found two pfet and two lvt
+       fingers that it could not merge, because each input finger and its
+       cascode form a series pair with its own middle node.
+     - clamp_ref and clamp_gate swap places in the channel under the input
+       strip, so the cascode straps end two tracks above vin, and the strip
+       starts 0.05 um further right. The schematic draws the input device
+       and its cascode as two fingers each, with the middle nodes xi1 and
+       xi2. DRC, LVS and extraction then passed.
+   * - 59
+     - logic flow
+     - With the slices reading two counts after each window, the first
+       flow run missed setup at the slow corner by 0.74 ns: the path from
+       the count registers through a slice's Gray decode and subtraction
+       into its code register was timed in one period, and the clock tree
+       had put 1.3 ns of delay buffers on the ungated branch to match the
+       gated one. A first constraint for it found no window registers,
+       because OpenSTA's fanin of a register's clock pin is the pin itself.
+     - The count and window registers into the slices' read registers have
+       two periods (the count holds and reaches the slices only outside the
+       windows), with the count registers found as those feeding a bank's
+       data and the window registers as those clearing a bank. The next
+       run closed at 0.218 ns, and the sign-off run of commit 6e1b316 at
+       0.238 ns.
+   * - 60
+     - continuous integration
+     - The first .ci/run with the flow, on commit 6e1b316, took 30.3
+       minutes, over the 30 minutes aimed at. signoff started the
+       logic_flow bench 7.5 minutes into the run, and its 15.5 minutes of
+       flow ended the run after every simulation had finished.
+     - make check starts the flow in the background before the tests, and
+       the bench waits on its lock. The run on commit 6f38a93 took 29.1
+       minutes and the one on commit c4b822a 24.7.
