@@ -71,6 +71,8 @@ RUNS = {
     "above_reset":      (-64,  -64, 0),
     "full_flat":        (900,  900, 1),
     "full_in_dark":     (900,  0,   1),
+    "dark_continuous":  (0,    0,   0),
+    "low_continuous":   (24,   0,   0),
 }
 # The judged inputs run two back-to-back cycles. The full-range pair and the
 # above-reset case are reported or flag-checked, and one cycle each after the
@@ -81,6 +83,12 @@ JUDGED = {0: ("dark_flat", "dark_in_light"),
           24: ("low_flat", "low_in_dark"),
           64: ("light_flat", "light_in_dark")}
 FULL = ("full_flat", "full_in_dark")
+# A camera converts row after row, and the held load bias takes about 25
+# cycles to reach its level in continuous conversion. These runs convert from
+# the operating point without a warm-up, and their last cycles are judged.
+CONTINUOUS        = ("dark_continuous", "low_continuous")
+CONTINUOUS_CYCLES = 32
+CONTINUOUS_JUDGED = 4
 
 LOGIC_OUT = (["px_rst", "px_tx", "az", "bs", "ramp_rst", "ramp_run", "convert_reset",
               "convert_signal", "done"]
@@ -95,7 +103,10 @@ FLAGS = ("overflow", "valid", "early")
 HELD = ("px_rst", "az", "bs", "ramp_rst")
 
 PROBES = {"cmp": "cmp", "col": "x_dut.col", "fd": "x_dut.fd", "vin": "x_dut.x_cmp.vin",
-          "az": "l_az", "convert_reset": "l_convert_reset", "convert_signal": "l_convert_signal"}
+          "az": "l_az", "convert_reset": "l_convert_reset", "convert_signal": "l_convert_signal",
+          "vbc_h": "x_dut.x_cmp.vbc_h"}
+# held load-cascode bias read half a count before bs falls
+HELD_READ      = TIMING["PIXEL_RESET"] + TIMING["RAMP_PRERUN"] - 0.5
 
 
 # ------------------------------------------------------------------------------
@@ -296,6 +307,15 @@ def falling(time, wave, level, start, stop, what):
     return rising(time, -wave, -level, start, stop, what)
 
 
+def falling_or_none(time, wave, level, start, stop):
+    """First falling crossing in [start, stop], or None where there is none."""
+    try:
+        at = measure.crossing_time(time, -wave, -level, start)
+    except measure.MeasureError:
+        return None
+    return at if at <= stop else None
+
+
 def level_at(time, wave, instant):
     if not time[0] <= instant <= time[-1]:
         raise spice.SimulationError(f"no waveform at {instant:.6g} s")
@@ -361,6 +381,14 @@ def analyse(folder, log, windows, vdd, above=False, first=0):
         vin_az = level_at(time, wave["vin"], az_fall - 20e-9)
         cross = rising(time, wave["vin"], vin_az, rst_open - lead_in, rst_edge, f"{where}, input crossing")
 
+        # return margin: the comparator back on the undecided side after the
+        # ramp reset, counted to the start of the signal lead-in
+        lead_start = sig_open - lead_in
+        ramp_reset = lead_start - TIMING["RAMP_RESET"] * measure.COUNT_S
+        back = (ramp_reset if level_at(time, wave["cmp"], ramp_reset) < half
+                else falling_or_none(time, wave["cmp"], half, ramp_reset, sig_close))
+        margin = (lead_start - (sig_close if back is None else back)) / measure.COUNT_S
+
         results.append({
             **words,
             "col_step": col[0] - col[1],
@@ -368,6 +396,8 @@ def analyse(folder, log, windows, vdd, above=False, first=0):
             "edge_counts": (None if sig_edge is None
                             else measure.edge_conversion(rst_open, rst_edge, sig_open, sig_edge)),
             "delay": (rst_edge - cross) / measure.COUNT_S,
+            "return_margin": margin,
+            "held_bias": level_at(time, wave["vbc_h"], count_time(HELD_READ, cycle, windows)),
         })
     return results
 
@@ -378,6 +408,8 @@ def analyse(folder, log, windows, vdd, above=False, first=0):
 
 def sequence(name, dut, row, window):
     """Each cycle's window and inputs: the warm-up cycles, then the judged ones."""
+    if name in CONTINUOUS:
+        return (window,) * CONTINUOUS_CYCLES, (dut,) * CONTINUOUS_CYCLES, (row,) * CONTINUOUS_CYCLES
     judged = 1 if name in SINGLE else CYCLES
     windows = (0,) * WARM_UP + (window,) * judged
     if window:
@@ -395,7 +427,7 @@ def run_inputs(env, code, slope, runs, step=None, parallel=None):
     for name, (dut, _, _) in runs.items():
         benchlib.check_array(logs[name], name, benchlib.mismatch_on(env))
         results[name] = analyse(env.folder / name, logs[name], plans[name][0], env.vdd, above=dut < 0,
-                                first=WARM_UP)
+                                first=0 if name in CONTINUOUS else WARM_UP)
     return results
 
 
@@ -452,6 +484,21 @@ def report(code, slope, results):
     flat, contrast = FULL
     for plain, against in zip(results[flat], results[contrast]):
         spice.print_figure("full_range_shift_lsb", against["edge_counts"] - plain["edge_counts"])
+
+    # continuous conversion: the last cycles judged, every cycle's return
+    for name in CONTINUOUS:
+        cycles = results[name]
+        judged = cycles[-CONTINUOUS_JUDGED:]
+        for cycle, error in zip(judged, judge(name, judged, slope)):
+            spice.print_figure("code_error_lsb", error)
+            spice.print_figure("continuous_code", cycle["code"])
+            spice.print_figure("continuous_early", cycle["early"])
+        for cycle in cycles:
+            spice.print_figure("return_margin_counts", cycle["return_margin"])
+        spice.print_figure("return_margin_first_counts", cycles[0]["return_margin"])
+        spice.print_figure("return_margin_last_counts", cycles[-1]["return_margin"])
+        spice.print_figure("held_bias_first_v", cycles[0]["held_bias"])
+        spice.print_figure("held_bias_last_v", cycles[-1]["held_bias"])
 
     # pixel above its reset level
     for cycle in results["above_reset"]:
