@@ -5,6 +5,7 @@
 
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -103,9 +104,9 @@ FLAGS = ("overflow", "valid", "early")
 HELD = ("px_rst", "az", "bs", "ramp_rst")
 
 PROBES = {"cmp": "cmp", "col": "x_dut.col", "fd": "x_dut.fd", "vin": "x_dut.x_cmp.vin",
-          "az": "l_az", "convert_reset": "l_convert_reset", "convert_signal": "l_convert_signal",
-          "vbc_h": "x_dut.x_cmp.vbc_h"}
-# held load-cascode bias read half a count before bs falls
+          "az": "l_az", "convert_reset": "l_convert_reset", "convert_signal": "l_convert_signal"}
+# held load-cascode bias, read in the continuous runs half a count before bs falls
+HELD_NODE      = "x_dut.x_cmp.vbc_h"
 HELD_READ      = TIMING["PIXEL_RESET"] + TIMING["RAMP_PRERUN"] - 0.5
 
 
@@ -212,21 +213,35 @@ def logic_reads(windows):
     return "\n".join(lines)
 
 
-def waveform_control(windows, step=None):
+def waveform_control(windows, step=None, held=False):
     saves = " ".join(f"v({node})" for node in PROBES.values())
     digital = " ".join(f"v(l_{name})" for name in LOGIC_OUT
                        if name.rstrip("0123456789") in WORDS or name in FLAGS)
-    return f""".save {saves} {digital} {benchlib.ARRAY_SAVES}
+    held_save = f" v({HELD_NODE})" if held else ""
+    held_write = f"\nwrdata held.txt v({HELD_NODE})" if held else ""
+    return f""".save {saves} {digital} {benchlib.ARRAY_SAVES}{held_save}
 .control
 tran {PRINT_STEP:.3g} {stop_time(windows):.6g} 0 {step or MAX_STEP:.3g}
 {benchlib.array_check_tran(*QUIET)}
-wrdata wave.txt {saves}
+wrdata wave.txt {saves}{held_write}
 {logic_reads(windows)}
 .endc"""
 
 
+def holds_bias(env):
+    """Whether the comparator in the netlist holds its load-cascode bias on vbc_h.
+
+    A comparator whose load is biased straight from the line has no held
+    node, and the continuous runs then print no held bias.
+    """
+    body = re.search(r"(?ims)^\.subckt\s+comparator\b(.*?)^\.ends", env.netlist.read_text())
+    if body is None:
+        raise spice.SimulationError(f"{env.netlist}: no comparator subcircuit")
+    return re.search(r"\bvbc_h\b", body.group(1)) is not None
+
+
 def column_deck(env, code, dut_codes, array_codes, windows, control=None,
-                column_source="{vdd}", step=None, slope=measure.SLOPE_TARGET):
+                column_source="{vdd}", step=None, slope=measure.SLOPE_TARGET, held=False):
     """The whole column and the array through back-to-back cycles.
 
     dut_codes and array_codes give each cycle's input, windows each cycle's window.
@@ -244,7 +259,7 @@ def column_deck(env, code, dut_codes, array_codes, windows, control=None,
 * pixel transfer drive
 {transfer_drive("tx_dut", dut_codes, windows, slope)}{transfer_drive("tx_array", array_codes, windows, slope)}
 {benchlib.array("tx_dut", "tx_array")}
-{control or waveform_control(windows, step)}
+{control or waveform_control(windows, step, held)}
 .end
 """
 
@@ -338,9 +353,15 @@ def logic_words(log, cycle, vdd, where):
     return result
 
 
-def analyse(folder, log, windows, vdd, above=False, first=0):
-    """Per cycle from first: the logic's words, edge times, settled levels and the delay."""
+def analyse(folder, log, windows, vdd, above=False, first=0, held=False):
+    """Per cycle from first: the logic's words, edge times, settled levels and the delay.
+
+    held reads the held load-cascode bias of each cycle from held.txt.
+    """
     time, wave = waveforms(folder / "wave.txt")
+    if held:
+        rows = measure.read_wrdata(folder / "held.txt")
+        held_time, held_wave = rows[:, 0], rows[:, 1]
     half = vdd / 2
     lead_in = LEAD_IN * measure.COUNT_S
     settle = SETTLE_READ * measure.COUNT_S
@@ -360,12 +381,12 @@ def analyse(folder, log, windows, vdd, above=False, first=0):
         sig_open  = rising(time, wave["convert_signal"], half, rst_close, end, f"{where}, signal window")
         sig_close = falling(time, wave["convert_signal"], half, sig_open, end, f"{where}, signal window")
 
-        # comparator edges: the reset decision from the start of its lead-in;
-        # a column still decided as the signal window opens reads count 0
-        # there, as the capture logic reads it with its early flag
-        if level_at(time, wave["cmp"], rst_open - lead_in) > half:
-            raise spice.SimulationError(f"{where}: cmp is high as the reset lead-in starts")
-        rst_edge = rising(time, wave["cmp"], half, rst_open - lead_in, rst_close, f"{where}, reset decision")
+        # comparator edges: each decision from the start of its lead-in; a
+        # column already decided as a window opens reads count 0 there, as
+        # the capture logic reads it with its early flag
+        rst_early = level_at(time, wave["cmp"], rst_open) > half
+        rst_edge = (rst_open if rst_early
+                    else rising(time, wave["cmp"], half, rst_open - lead_in, rst_close, f"{where}, reset decision"))
         sig_edge = None
         if not above:
             sig_edge = (sig_open if level_at(time, wave["cmp"], sig_open) > half
@@ -377,9 +398,11 @@ def analyse(folder, log, windows, vdd, above=False, first=0):
         col = (level_at(time, wave["col"], rst_read), level_at(time, wave["col"], sig_read))
         fd = (level_at(time, wave["fd"], rst_read), level_at(time, wave["fd"], sig_read))
 
-        # delay: vin back through its auto-zero level to the reset decision
+        # delay: vin back through its auto-zero level to the reset decision,
+        # which an early reset capture does not have
         vin_az = level_at(time, wave["vin"], az_fall - 20e-9)
-        cross = rising(time, wave["vin"], vin_az, rst_open - lead_in, rst_edge, f"{where}, input crossing")
+        cross = (None if rst_early
+                 else rising(time, wave["vin"], vin_az, rst_open - lead_in, rst_edge, f"{where}, input crossing"))
 
         # return margin: the comparator back on the undecided side after the
         # ramp reset, counted to the start of the signal lead-in
@@ -395,9 +418,10 @@ def analyse(folder, log, windows, vdd, above=False, first=0):
             "fd_step": fd[0] - fd[1],
             "edge_counts": (None if sig_edge is None
                             else measure.edge_conversion(rst_open, rst_edge, sig_open, sig_edge)),
-            "delay": (rst_edge - cross) / measure.COUNT_S,
+            "delay": None if cross is None else (rst_edge - cross) / measure.COUNT_S,
             "return_margin": margin,
-            "held_bias": level_at(time, wave["vbc_h"], count_time(HELD_READ, cycle, windows)),
+            "held_bias": (level_at(held_time, held_wave, count_time(HELD_READ, cycle, windows))
+                          if held else None),
         })
     return results
 
@@ -420,14 +444,15 @@ def sequence(name, dut, row, window):
 def run_inputs(env, code, slope, runs, step=None, parallel=None):
     """Every run of runs, checked against the array; returns cycle results by name."""
     plans = {name: sequence(name, *run) for name, run in runs.items()}
-    decks = {name: column_deck(env, code, dut, row, windows, step=step, slope=slope)
+    held = {name: name in CONTINUOUS and holds_bias(env) for name in runs}
+    decks = {name: column_deck(env, code, dut, row, windows, step=step, slope=slope, held=held[name])
              for name, (windows, dut, row) in plans.items()}
     logs = run_all(decks, env.folder, parallel)
     results = {}
     for name, (dut, _, _) in runs.items():
         benchlib.check_array(logs[name], name, benchlib.mismatch_on(env))
         results[name] = analyse(env.folder / name, logs[name], plans[name][0], env.vdd, above=dut < 0,
-                                first=0 if name in CONTINUOUS else WARM_UP)
+                                first=0 if name in CONTINUOUS else WARM_UP, held=held[name])
     return results
 
 
@@ -445,9 +470,17 @@ def judge(name, cycles, slope):
 
 def check_delay(cycles, name):
     for cycle in cycles:
-        if not cycle["delay"] > 0:
+        if cycle["delay"] is None:
+            print(f"conversion: {name}: the comparator was decided as a reset window opened, "
+                  "so that cycle has no delay", file=sys.stderr)
+        elif not cycle["delay"] > 0:
             raise spice.SimulationError(f"{name}: comparator delay of {cycle['delay']:.3g} counts "
                                         "is not a delay")
+
+
+def print_delay(cycle):
+    if cycle["delay"] is not None:
+        spice.print_figure("delay_counts", cycle["delay"])
 
 
 def report(code, slope, results):
@@ -467,7 +500,7 @@ def report(code, slope, results):
                 spice.print_figure("n_rst", cycle["n_rst"])
                 spice.print_figure("n_sig", cycle["n_sig"])
                 spice.print_figure("early", cycle["early"])
-                spice.print_figure("delay_counts", cycle["delay"])
+                print_delay(cycle)
                 if RUNS[name][0] > 0:
                     spice.print_figure("pixel_gain", cycle["col_step"] / cycle["fd_step"])
         flat, contrast = names
@@ -480,7 +513,7 @@ def report(code, slope, results):
             spice.print_figure("full_range_error_lsb", error)
             spice.print_figure("full_range_code", cycle["code"])
             spice.print_figure("full_range_expected", cycle["expected"])
-            spice.print_figure("delay_counts", cycle["delay"])
+            print_delay(cycle)
     flat, contrast = FULL
     for plain, against in zip(results[flat], results[contrast]):
         spice.print_figure("full_range_shift_lsb", against["edge_counts"] - plain["edge_counts"])
@@ -497,6 +530,10 @@ def report(code, slope, results):
             spice.print_figure("return_margin_counts", cycle["return_margin"])
         spice.print_figure("return_margin_first_counts", cycles[0]["return_margin"])
         spice.print_figure("return_margin_last_counts", cycles[-1]["return_margin"])
+        if cycles[0]["held_bias"] is None:
+            print(f"conversion: {name}: the comparator holds no load-cascode bias, so none is printed",
+                  file=sys.stderr)
+            continue
         spice.print_figure("held_bias_first_v", cycles[0]["held_bias"])
         spice.print_figure("held_bias_last_v", cycles[-1]["held_bias"])
 
@@ -504,7 +541,7 @@ def report(code, slope, results):
     for cycle in results["above_reset"]:
         spice.print_figure("above_reset_code", cycle["code"])
         spice.print_figure("above_reset_early", cycle["early"])
-        spice.print_figure("delay_counts", cycle["delay"])
+        print_delay(cycle)
 
 
 def main():

@@ -75,24 +75,32 @@ XM_px_cas   vbn_px    vbc_px    px_mid    vss   sky130_fd_pr__nfet_01v8  w=1    
 
 * Each comparator line is a copy of a reference stack: a follower into the
 * diode that sets the level, and an output follower on the same gate into a
-* second diode. The line sits at the reference level and draws 0.5 uA, but a
-* line pulled well away gets the follower's or the diode's exponential
-* current, so 320 hold capacitors charge within the start-up time. The
-* followers are low-threshold W/L 8/4, which keeps their gates 0.13 V or more
-* below vdd at ss_cold and the copy within 2 mV of its reference although
-* their drains differ by 0.6 V. The output diode's cascode takes vbc_cmp, so
-* no comparator line reaches vbc_px through it.
+* second diode. A line pulled well away gets the follower's or the diode's
+* exponential current, so 320 hold capacitors charge within the start-up
+* time. The followers are low-threshold W/L 8/4, which keeps their gates
+* 0.13 V or more below vdd at ss_cold and the copy within 2 mV of its
+* reference although their drains differ by 0.6 V. The output diode's
+* cascode takes vbc_cmp, so no comparator line reaches vbc_px through it.
+*
+* The output branch is eight copies of the reference branch, so a line sits
+* at the reference level and draws 4 uA. Each rising bs edge lifts the
+* lines and the 320 holds on them together (by about 60 mV on vbc_cmp, most
+* of it through the bs rail beside vbc), and only the output diode pulls a
+* line down. With a single copy the line was still high when bs fell, and
+* the held cascode bias climbed by 0.18 V over 25 back-to-back cycles at
+* ff_hot. Eight copies bring the line back within a few mV in the 92 counts
+* of bs.
 XF_n_ref    n_gate    n_gate    n_ref     vss   sky130_fd_pr__nfet_01v8_lvt  w=8  l=4  m=1
 +           ad=2.32   as=2.32   pd=16.58  ps=16.58
 XM_n_rdiode n_rmid    n_ref     vss       vss   sky130_fd_pr__nfet_01v8  w=1     l=2  m=1
 +           ad=0.29   as=0.29   pd=2.58   ps=2.58
 XM_n_rcas   n_ref     vbc_px    n_rmid    vss   sky130_fd_pr__nfet_01v8  w=1     l=0.5  m=1
 +           ad=0.29   as=0.29   pd=2.58   ps=2.58
-XF_n_out    vdd       n_gate    vbn_cmp   vss   sky130_fd_pr__nfet_01v8_lvt  w=8  l=4  m=1
+XF_n_out    vdd       n_gate    vbn_cmp   vss   sky130_fd_pr__nfet_01v8_lvt  w=8  l=4  m=8   mult=8
 +           ad=2.32   as=2.32   pd=16.58  ps=16.58
-XM_n_odiode n_omid    vbn_cmp   vss       vss   sky130_fd_pr__nfet_01v8  w=1     l=2  m=1
+XM_n_odiode n_omid    vbn_cmp   vss       vss   sky130_fd_pr__nfet_01v8  w=1     l=2  m=8   mult=8
 +           ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM_n_ocas   vbn_cmp   vbc_cmp   n_omid    vss   sky130_fd_pr__nfet_01v8  w=1     l=0.5  m=1
+XM_n_ocas   vbn_cmp   vbc_cmp   n_omid    vss   sky130_fd_pr__nfet_01v8  w=1     l=0.5  m=8   mult=8
 +           ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 XF_c_ref    c_gate    c_gate    c_ref     vss   sky130_fd_pr__nfet_01v8_lvt  w=8  l=4  m=1
@@ -101,11 +109,11 @@ XM_c_rcas   c_ref     c_ref     c_rx      vss   sky130_fd_pr__nfet_01v8  w=1    
 +           ad=0.29   as=0.29   pd=2.58   ps=2.58
 XM_c_rtri   c_rx      c_ref     vss       vss   sky130_fd_pr__nfet_01v8  w=0.42  l=10  m=1
 +           ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XF_c_out    vdd       c_gate    vbc_cmp   vss   sky130_fd_pr__nfet_01v8_lvt  w=8  l=4  m=1
+XF_c_out    vdd       c_gate    vbc_cmp   vss   sky130_fd_pr__nfet_01v8_lvt  w=8  l=4  m=8   mult=8
 +           ad=2.32   as=2.32   pd=16.58  ps=16.58
-XM_c_ocas   vbc_cmp   vbc_cmp   c_ox      vss   sky130_fd_pr__nfet_01v8  w=1     l=0.5  m=1
+XM_c_ocas   vbc_cmp   vbc_cmp   c_ox      vss   sky130_fd_pr__nfet_01v8  w=1     l=0.5  m=8   mult=8
 +           ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM_c_otri   c_ox      vbc_cmp   vss       vss   sky130_fd_pr__nfet_01v8  w=0.42  l=10  m=1
+XM_c_otri   c_ox      vbc_cmp   vss       vss   sky130_fd_pr__nfet_01v8  w=0.42  l=10  m=8   mult=8
 +           ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ------------------------------------------------------------------------------

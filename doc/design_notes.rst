@@ -632,3 +632,67 @@ says otherwise.
      - make check starts the flow in the background before the tests, and
        the bench waits on its lock. The run on commit 6f38a93 took 29.1
        minutes and the one on commit c4b822a 24.7.
+   * - 61
+     - bias
+     - In 32 back-to-back cycles from the operating point, the held
+       load-cascode bias vbc_h climbed from 0.872 V to 1.049 V at ff_hot
+       (0.91 to 1.07 V at tt), and the dark row's comparator fell back
+       from its ramp reset 10.0 counts before the signal lead-in in the
+       first cycle and 1.14 counts after its start in the last. Every
+       rising bs edge lifts the vbc_cmp line and the 320 holds on it by
+       about 60 mV: 2.37 fF a column of the extracted bs rail beside the
+       vbc rail gives most of it, since a run with that capacitance removed
+       lifted them by 12 mV. The line's follower only sources current, so
+       the lift was left to the 0.5 uA output diode, which had not pulled
+       the line back when bs fell, and each cycle sampled a higher level.
+       The benches started from the operating point and ran three cycles,
+       so none saw it (conversion bench runs on commit 8e2e912).
+     - Each comparator line's output branch (follower, diode and its
+       cascode) is eight copies of its reference branch, so the line draws
+       4 uA and is back within a few mV before bs falls. In the sign-off
+       run of the change (on the extracted comparator) the held bias reads
+       0.872 to 0.868 V over the 32 cycles at ff_hot, 0.911 to 0.907 V at
+       tt and 0.945 to 0.929 V at ss_cold, and the return margin 9.86 to
+       9.02 counts at ff_hot, 12.25 to 11.72 at tt and 13.27 to 13.22 at
+       ss_cold; the last four dark codes read 1, 0 and 1 and the 24-code
+       column 25, 25 and 23 at tt, ss_cold and ff_hot. The dark row's 32 cycles were run again on
+       the offset bench's first 16 mismatch samples at each corner, each
+       with its own trim code and the array copy sharing the sample: the
+       last four codes read 0 or 1, no cycle read early, the held bias
+       fell by 17 mV or less from first cycle to last, and the least
+       return margin was 7.05 counts at tt, 9.49 at ss_cold and 2.73 at
+       ff_hot, 6.3 counts under nominal devices, so the project's row
+       continuous_return asks for 7 counts on nominal devices. The bias
+       block draws 21.1 uW (8.3 before) and settles in 26.1 us at worst
+       (33.2 before). At tt the code error reads up to 0.99 LSB (0.32
+       before, conversion bench on commit 8e2e912): the expected codes
+       moved by under 0.002 LSB, but the reset decision, close to a count
+       edge, came a few hundredths of a count earlier (delay 25.14 to
+       25.19 counts before, 25.11 to 25.13 now) and its count fell from
+       23 to 22, so each code reads one more. The bs rail's
+       coupling to vbc stays in the drawn strip; the line now takes up what
+       it injects.
+   * - 62
+     - conversion bench
+     - The first cut of the continuous runs saved vbc_h in every deck. The
+       planted held-bias fault ties that node onto the line, so under the
+       fault every deck stopped on a missing vector. With the stiffer lines
+       the faulted column was then still high as a reset lead-in began,
+       and the bench stopped on that cycle instead of printing a figure;
+       signoff counts a bench that stops as a fault not caught.
+     - Only the continuous decks save the held node, and only where the
+       comparator holds one. A comparator already high as the reset window
+       opens reads count 0 there, as the capture logic reads it with its
+       early flag, and prints no delay for that cycle. The array shift row
+       catches the fault by its figure again (faults check of the sign-off
+       run of the change, 4 of 4 caught).
+   * - 63
+     - model bench
+     - In the same run the model's converter INL at tt read 0.46 LSB
+       (0.26 before the change). The ramp profile's one count at the
+       array's reset decision reads -0.46 LSB, where it read +0.26 before,
+       while no other count moved by more than 0.014 LSB: the decision
+       moved by 0.09 counts, and the count samples the array's decision
+       kick at another point.
+     - None: the goal of 1 LSB holds. The profile samples the kick once a
+       count, so that count's value swings with the decision's fraction.

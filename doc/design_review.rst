@@ -329,6 +329,11 @@ be wrong. The table below gives each departure and the run behind it.
        The same run put the reset crossing's three-sigma span at 17.7 to
        31.4 counts against the row's 6.83 to 56.17. A shorter delay needs
        a wider first-stage bandwidth, which the noise row pays for.
+   * - D6
+     - The bias block draws 11.7 uA, not the plan's 3 uA.
+     - Each comparator line takes back the charge each bs edge injects
+       before bs falls, so its held bias stops climbing (note 61 of the
+       Design notes of the ADC column).
 
 5. Review of the comparator change for the ramp INL
 ===================================================
