@@ -142,8 +142,8 @@ the reference current are up.
 The table below gives every row of the specification with its limit and its
 worst figure over the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, passives
 high) and ff_hot (1.9 V, 70 C, passives low). Every figure comes from
-``signoff run signoff/adc.toml`` on commit 6e1b316, run by .ci/run on a clean
-clone. "Extracted" means the comparator was simulated from its extracted
+``signoff run signoff/adc.toml`` on commit 8f73125, run whole in a working
+copy of that commit. "Extracted" means the comparator was simulated from its extracted
 layout and the other blocks from their schematics, with the column inside
 its array; "model" means the behavioural model with its parameters from that
 run's block simulations; "Icarus" means the logic alone, and "flow" the
@@ -160,7 +160,7 @@ routed logic of 8 columns from the kit's stock OpenROAD flow.
      - Status
    * - Code error, dark and low light (LSB)
      - within 2
-     - 0.68 (ss_cold)
+     - 1.06 (ff_hot)
      - extracted
      - met
    * - Random noise at the pixel output (uV rms)
@@ -190,7 +190,7 @@ routed logic of 8 columns from the kit's stock OpenROAD flow.
      - met
    * - Ramp INL over 600 mV (LSB)
      - 0.5
-     - 0.284 (ff_hot)
+     - 0.285 (ff_hot)
      - extracted
      - met
    * - Auto-zero phase margin (deg)
@@ -200,7 +200,7 @@ routed logic of 8 columns from the kit's stock OpenROAD flow.
      - met
    * - Column power (uW)
      - 15
-     - 8.22 (tt)
+     - 8.28 (tt)
      - extracted
      - met
    * - Ramp generator power (uW)
@@ -215,12 +215,12 @@ routed logic of 8 columns from the kit's stock OpenROAD flow.
      - reported
    * - Model less transistor codes (LSB)
      - within 1
-     - -1 (tt, ff_hot)
+     - -1 (tt, ss_cold), 1 (ff_hot)
      - model, extracted
      - met
    * - Converter INL, 1024-count window (LSB)
      - 1, goal
-     - 0.29 (ff_hot)
+     - 0.46 (tt)
      - model
      - met
    * - Logic bench mismatches
@@ -250,14 +250,18 @@ routed logic of 8 columns from the kit's stock OpenROAD flow.
      - met
 
 The project's row on the trim law, which the model's slope table assumes
-straight between the codes it measures, reads at most 0.0009 % against its
+straight between the codes it measures, reads at most 0.0011 % against its
 0.05 % bound. The project's own rows from the design review are met on the
 same run:
-follower gain 0.887 at least, array shift within -0.32 and -0.05 LSB,
+follower gain 0.888 at least, array shift within -0.31 and -0.07 LSB,
 trimmed slope error of every mismatch sample within -0.38 and 0.36 %,
 offset sigma at most 0.43 mV at every corner, reset crossing mean -/+ 3
-sigma within 17.7 and 28.0 counts, power-up settling at most 33.2 us, and an
-above-reset pixel read as early.
+sigma within 17.8 and 28.1 counts, power-up settling at most 26.1 us, an
+above-reset pixel read as early, and, over 32 back-to-back cycles of a dark
+row and a 24-code column from the operating point, the comparator back on
+the undecided side at least 9.0 counts before the signal lead-in (row
+continuous_return, at least 7) with the held load-cascode bias moving by
+16 mV or less.
 
 5. Noise
 ========
@@ -358,12 +362,12 @@ reset crossing it sets are as follows.
      - ff_hot
    * - Offset mean and sigma (mV)
      - 6.82 and 0.43
-     - 7.26 and 0.41
-     - 6.23 and 0.42
+     - 7.24 and 0.41
+     - 6.24 and 0.42
    * - Reset crossing mean and sigma (counts)
-     - 23.2 and 1.5
-     - 23.8 and 1.4
-     - 22.0 and 1.4
+     - 23.3 and 1.5
+     - 23.9 and 1.4
+     - 22.1 and 1.4
 
 The offset limit of 2 mV is 6.83 counts, so a mean less three sigmas of at
 least 6.83 counts, and a mean plus three sigmas of at most 56.17, keep four
@@ -407,7 +411,7 @@ the codes left at each end.
      - -12.7
      - +10.7
 
-The trim law departs from a straight line by at most 0.0009 % (model
+The trim law departs from a straight line by at most 0.0011 % (model
 bench), and the trimmed slope stays within -0.31 and -0.17 % over 1.7 to 1.9
 V and 0 to 70 C.
 
@@ -417,11 +421,11 @@ V and 0 to 70 C.
 ======================
 
 The first stage refers its input to the column supply, so a supply step
-between the two decisions moves the code by 4.76 to 4.88 LSB per mV. To
+between the two decisions moves the code by 4.78 to 4.88 LSB per mV. To
 keep that share of the code noise under 0.5 LSB rms, the column supply's
 noise between the decisions (about 2 us apart) must stay below about 0.1 mV
 rms. After power-up the bias lines and the ramp reference settle within
-33.2 us at every corner, so the first conversion must start no earlier than
+26.1 us at every corner, so the first conversion must start no earlier than
 50 us after the supplies and the reference current are up.
 
 9. Transfer and linearity
@@ -430,10 +434,12 @@ rms. After power-up the bias lines and the ramp reference settle within
 The full-range transfer in the 1024-count window comes from the behavioural
 model, with its parameters from the block simulations of the same run. Its
 INL at the column, the converter's own input, against the best-fit line is
-0.26 LSB at tt, 0.24 at ss_cold and 0.29 at ff_hot. The model takes the follower's gain as falling by 2.5 to 3.3
+0.46 LSB at tt, 0.24 at ss_cold and 0.30 at ff_hot; at tt it is set by the
+one count of the ramp's profile that falls on the array's reset decision
+(design notes 63). The model takes the follower's gain as falling by 2.5 to 3.3
 % per volt of floating-diffusion fall, and it reads within one code of the
 transistors at 12, 40, 90 and 500 codes at every corner. On transistors,
-an input of about 880 codes in the long window reads within 0.51 and 1.82
+an input of about 880 codes in the long window reads within 0.003 and 2.35
 LSB of its expected code. The conversion bench takes that code from the
 column's settled level before each lead-in, so the error includes the
 floating diffusion's droop and the column's settling over the window,

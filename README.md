@@ -56,8 +56,8 @@ in the plan). A cycle is 498 counts (4.98 us), or 1394 counts with the
 
 ## 2. Results
 
-The table below gives the figures of `signoff run signoff/adc.toml`, run by
-.ci/run on a clean clone of commit 6e1b316 with an empty HOME (report in
+The table below gives the figures of `signoff run signoff/adc.toml` on
+commit 8f73125, run whole in a working copy of that commit (report in
 build/signoff/adc/report.json, per-corner logs beside it). The comparator is
 simulated from its extracted layout (Magic, wiring capacitance), and the
 pixel follower, the pixel sink, the ramp generator and the bias block from
@@ -71,43 +71,54 @@ OpenROAD flow of adc_logic with 8 columns.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Code error, 0, 24 and 64 codes, flat and contrasting rows, two cycles (LSB) | within 2 | -0.67 to 0.32 | -0.65 to 0.68 | -0.08 to 0.33 |
-| Array shift, contrasting row less flat row (LSB) | within 0.5 | -0.22 to -0.14 | -0.32 to -0.05 | -0.15 to -0.10 |
+| Code error, 0, 24 and 64 codes, flat and contrasting rows, two cycles, and the last four of 32 back-to-back cycles of 0 and 24 codes (LSB) | within 2 | -0.16 to 0.99 | -0.68 to -0.35 | -0.09 to 1.06 |
+| Comparator return before the signal lead-in over those 32 cycles, least (counts) | 7 | 11.7 | 13.2 | 9.0 |
+| Held load-cascode bias over those 32 cycles, first to last (V) | reported | 0.911 to 0.907 | 0.945 to 0.929 | 0.872 to 0.868 |
+| Array shift, contrasting row less flat row (LSB) | within 0.5 | -0.21 to -0.11 | -0.31 to -0.07 | -0.12 to -0.07 |
 | Random noise at the pixel output, estimate (uV rms) | 500 | 358 | 327 | 390 |
 | Row noise from the shared blocks, estimate (uV rms) | reported | 60 | 58 | 64 |
 | Column offset sigma, 30 samples (mV) | 2 | 0.43 | 0.41 | 0.42 |
-| Reset crossing, mean -/+ 3 sigma of 30 samples (counts) | 6.83 to 56.17 | 18.7 to 27.7 | 19.6 to 28.0 | 17.7 to 26.4 |
-| Trimmed slope error over 1.7 to 1.9 V and 0 to 70 C (%) | within 0.5 | -0.22 to -0.17 | -0.26 to -0.21 | -0.31 to -0.26 |
+| Reset crossing, mean -/+ 3 sigma of 30 samples (counts) | 6.83 to 56.17 | 18.7 to 27.8 | 19.6 to 28.1 | 17.8 to 26.5 |
+| Trimmed slope error over 1.7 to 1.9 V and 0 to 70 C (%) | within 0.5 | -0.22 to -0.17 | -0.25 to -0.21 | -0.31 to -0.26 |
 | Same, 30 mismatch samples each with its own trim (%) | within 0.5 | | -0.29 to 0.32 | -0.38 to 0.36 |
 | Trim range up and down (%) | 15 | 19.2 and 19.9 | 19.2 and 19.9 | 19.2 and 19.9 |
-| Ramp INL over 600 mV (LSB) | 0.5 | 0.277 | 0.257 | 0.284 |
-| Slope change, decided against undecided array (%) | reported | 0.061 | 0.059 | 0.064 |
+| Ramp INL over 600 mV (LSB) | 0.5 | 0.278 | 0.257 | 0.285 |
+| Slope change, decided against undecided array (%) | reported | 0.062 | 0.060 | 0.065 |
 | Auto-zero loop phase margin in the array (deg) | 60 | 89.8 | 90.2 | 88.6 |
-| Follower gain over the transfer | 0.75 | 0.890 to 0.894 | 0.887 to 0.890 | 0.893 to 0.899 |
-| Bias lines and ramp reference settled after power-up (us) | 50 | 31.3 | 33.2 | 31.2 |
-| Column power (uW) | 15 | 8.22 | | |
+| Follower gain over the transfer | 0.75 | 0.890 to 0.894 | 0.888 to 0.891 | 0.893 to 0.899 |
+| Bias lines and ramp reference settled after power-up (us) | 50 | 25.8 | 25.8 | 26.1 |
+| Column power (uW) | 15 | 8.28 | | |
 | Ramp generator power (uW) | 20 | 13.1 | | |
-| Bias block power, shared (uW) | reported | 8.3 | | |
-| Code shift per mV of column supply (LSB/mV) | reported | 4.88 | 4.76 | 4.82 |
-| Comparator delay as the bench times it (counts) | reported | 25.1 to 25.2 | 24.5 | 26.1 to 26.2 |
-| Full-range input (about 880 codes), error with the pixel's droop over the window (LSB) | reported | 0.59 to 1.34 | 1.04 to 1.82 | 0.51 to 1.38 |
-| Full-range shift, dark row less flat row (LSB) | goal 1 | -0.63 | -0.36 | -0.49 |
-| Model less transistor codes, 12 to 500 codes (LSB) | within 1 | -1 to 0 | 0 | -1 to 0 |
-| Converter INL over the 1024-count window, model (LSB) | goal 1 | 0.26 | 0.24 | 0.29 |
-| Trim law's departure from a straight line through codes 0, 16, 32, 48 and 63 (%) | 0.05 | 0.0007 | 0.0003 | 0.0009 |
+| Bias block power, shared (uW) | reported | 21.1 | | |
+| Code shift per mV of column supply (LSB/mV) | reported | 4.88 | 4.78 | 4.81 |
+| Comparator delay as the bench times it (counts) | reported | 25.1 | 24.3 to 24.4 | 26.1 |
+| Full-range input (about 880 codes), error with the pixel's droop over the window (LSB) | reported | 0.59 to 2.35 | 0.003 to 1.79 | 0.51 to 1.40 |
+| Full-range shift, dark row less flat row (LSB) | goal 1 | -0.64 | -0.42 | -0.48 |
+| Model less transistor codes, 12 to 500 codes (LSB) | within 1 | -1 to 0 | -1 to 0 | 0 to 1 |
+| Converter INL over the 1024-count window, model (LSB) | goal 1 | 0.46 | 0.24 | 0.30 |
+| Trim law's departure from a straight line through codes 0, 16, 32, 48 and 63 (%) | 0.05 | 0.0007 | 0.0003 | 0.0011 |
 | Logic bench mismatches, of 120 conversions | 0 | 0 | | |
 | Unknown logic outputs after reset | 0 | 0 | | |
 | Logic flow: route violations, clock period (ns), derate (%) | 0, 10, 5 | 0, 10, 5 | | |
 | Logic flow: setup and hold slack, slow and fast corners (ns) | 0 | 0.238 and 0.487, 1.386 and 0.179 | | |
 | Counter power at 100 MHz, 8 columns, routed (uW) | reported | 95 | | |
 
-The drawn comparator alone (`signoff run signoff/comparator.toml`, the same
-run) passes its drawn checks (the kit's KLayout deck and Magic's full rules
+The drawn comparator alone (`signoff run signoff/comparator.toml`, on the
+same commit) passes its drawn checks (the kit's KLayout deck and Magic's full rules
 with no error, LVS match, extraction) and its own row, the auto-zero phase
 margin with the comparator's lines from a bench model.
 
-Every row of the specification is met on this run, and both configurations
-end in SIGNOFF PASS. The stretch goal of 350 uV of noise is missed at tt and
+Every row of the specification is met on this run, and its four planted
+faults are caught. Its lock check failed only because the limits locked for
+the drawn bias block, pixel sink and ramp generator were not yet copied in;
+the next commit copies them, and those three blocks stand in
+signoff/pending, as they are not drawn yet. The conversion bench also
+converts a dark row and a 24-code column in 32 back-to-back cycles from the
+operating point, judges the last four codes under the code error rows, and
+holds the comparator's fall back from each ramp reset at least 7 counts
+before the signal lead-in (the project's row continuous_return; 16
+mismatch samples at ff_hot fell back up to 6.3 counts later than nominal
+devices, design notes 61). The stretch goal of 350 uV of noise is missed at tt and
 ff_hot (358 and 390 uV): the input cascode that brought the ramp INL from
 0.54 to 0.28 LSB added about 5 % (design notes 54, design review C3). The
 comparator delay that the conversion bench prints is timed from the input
@@ -178,22 +189,19 @@ build/crossings/summary.md; doc/crossings.rst keeps its results.
 
 `signoff` is a tool the project needs; it is installed on the project's
 machines and is not part of this repository. Only a run that ends in
-SIGNOFF PASS is signed off. In the run of .ci/run on commit 6e1b316 (30.3
-minutes on 8 cores), the tests passed (167), and signoff/comparator.toml and
-signoff/adc.toml both ended in SIGNOFF PASS, with the four planted faults of
-the column caught (the trim's top branch at half weight by the trim range,
-the held bias wired onto the lines by the array shift, two Gray bits
-swapped by the logic bench, and trim bit 2 at twice its weight by the
-project's row on the trim law) and the comparator's layout fault caught by
-LVS. The flow started there only after 7.5 minutes of simulation and ended
-the run, so `make check` now starts it first, in the background. The run on
-commit 6f38a93, which makes that change and gives the documents the figures
-above, took 29.1 minutes with the same verdicts, faults and figures. The
-commits after it change documents and signoff/pending only: the two finds
-of the project's own that the list kept, neither a row of the
-specification, are now design notes 56 and 57, and the list is empty.
-`make crossings` on the clone of 6e1b316 found every binding row met at the
-corner crossings (doc/crossings.rst).
+SIGNOFF PASS is signed off. The run of signoff/adc.toml on commit 8f73125
+(section 2, 14 minutes on 8 cores) met every row and caught the four
+planted faults of the column (the trim's top branch at half weight by the
+trim range, the held bias wired onto the lines by the array shift, two Gray
+bits swapped by the logic bench, and trim bit 2 at twice its weight by the
+project's row on the trim law); its lock check failed as section 2 says.
+signoff/comparator.toml on the same commit ended in SIGNOFF PASS, with the
+comparator's layout fault caught by LVS. `make check` starts the flow first,
+in the background, as the flow is the longest single run; the whole of
+.ci/run took 29.1 minutes on commit 6f38a93. `make crossings` was last run
+on the clone of 6e1b316, where it found every binding row met at the corner
+crossings (doc/crossings.rst); it has not been run since the comparator
+lines changed.
 
 ## 6. Contents
 
