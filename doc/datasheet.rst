@@ -86,6 +86,11 @@ comparator already high as the window opened (that window reads 0), and
 overflow where no edge came (that window reads its last count). A reset
 window that overflows gives code 1023 with overflow.
 
+A pixel must not pull its column line more than the converter's full range
+(0.3 V) below its reset level. A saturated pixel that pulls it further
+upsets the next row's conversions by many codes, so a pixel with a larger
+swing needs a column clamp.
+
 3. Sequence
 ===========
 
@@ -133,8 +138,8 @@ One conversion cycle runs as follows, in counts of 10 ns.
      - code loaded at its second count, then read out
 
 A cycle is 498 counts (4.98 us), or 1394 counts with the 1024-count window.
-The first conversion must start no earlier than 50 us after the supplies and
-the reference current are up.
+The first conversion starts no earlier than 50 us after the supplies and
+the reference current are up, and is discarded (section 8).
 
 4. Electrical characteristics
 =============================
@@ -369,6 +374,11 @@ reset crossing it sets are as follows.
      - 23.9 and 1.4
      - 22.1 and 1.4
 
+These figures are those of the 30 samples of that run. Some samples hold
+the comparator's output high through auto-zero and decide much later; that
+set holds none, so a larger set gives a larger sigma and a wider reset
+crossing.
+
 The offset limit of 2 mV is 6.83 counts, so a mean less three sigmas of at
 least 6.83 counts, and a mean plus three sigmas of at most 56.17, keep four
 limit sigmas inside the 64-count reset window.
@@ -415,6 +425,9 @@ The trim law departs from a straight line by at most 0.0011 % (model
 bench), and the trimmed slope stays within -0.31 and -0.17 % over 1.7 to 1.9
 V and 0 to 70 C.
 
+The ramp takes several cycles to follow a new trim code, so trim_in is set
+before conversions start, and conversions during a change are discarded.
+
 .. image:: plots/trim_law.png
 
 8. Supply and power-up
@@ -425,8 +438,11 @@ between the two decisions moves the code by 4.78 to 4.88 LSB per mV. To
 keep that share of the code noise under 0.5 LSB rms, the column supply's
 noise between the decisions (about 2 us apart) must stay below about 0.1 mV
 rms. After power-up the bias lines and the ramp reference settle within
-26.1 us at every corner, so the first conversion must start no earlier than
-50 us after the supplies and the reference current are up.
+26.1 us for supplies and reference current rising in 10 us (a faster rise
+takes longer), so the first conversion starts no earlier than 50 us after
+they are up. The first conversion after power-up reads wrong and is
+discarded, because every pixel starts at 0 V and its first reset swings the
+column lines.
 
 9. Transfer and linearity
 =========================

@@ -77,8 +77,8 @@ OpenROAD flow of adc_logic with 8 columns.
 | Array shift, contrasting row less flat row (LSB) | within 0.5 | -0.21 to -0.11 | -0.31 to -0.07 | -0.12 to -0.07 |
 | Random noise at the pixel output, estimate (uV rms) | 500 | 358 | 327 | 390 |
 | Row noise from the shared blocks, estimate (uV rms) | reported | 60 | 58 | 64 |
-| Column offset sigma, 30 samples (mV) | 2 | 0.43 | 0.41 | 0.42 |
-| Reset crossing, mean -/+ 3 sigma of 30 samples (counts) | 6.83 to 56.17 | 18.7 to 27.8 | 19.6 to 28.1 | 17.8 to 26.5 |
+| Column offset sigma, the run's 30 samples (mV) | 2 | 0.43 | 0.41 | 0.42 |
+| Reset crossing, mean -/+ 3 sigma of the run's 30 samples (counts) | 6.83 to 56.17 | 18.7 to 27.8 | 19.6 to 28.1 | 17.8 to 26.5 |
 | Trimmed slope error over 1.7 to 1.9 V and 0 to 70 C (%) | within 0.5 | -0.22 to -0.17 | -0.25 to -0.21 | -0.31 to -0.26 |
 | Same, 30 mismatch samples each with its own trim (%) | within 0.5 | | -0.29 to 0.32 | -0.38 to 0.36 |
 | Trim range up and down (%) | 15 | 19.2 and 19.9 | 19.2 and 19.9 | 19.2 and 19.9 |
@@ -125,15 +125,27 @@ comparator delay that the conversion bench prints is timed from the input
 back at its auto-zero level before az falls, and the row
 reset_window_margin holds the reset crossing that a delay budget would
 protect (design review D5). The locked offset row is judged at tt and the
-project's row offset_sigma_corners at every corner. Power is judged at tt
-only.
+project's row offset_sigma_corners at every corner. The offset and
+reset-crossing figures are those of the 30 samples of that run. Some
+samples hold the comparator's output high through auto-zero and decide much
+later; that set holds none, so a larger set gives a larger sigma and a wider
+reset crossing. Power is judged at tt only.
 
-The first conversion must start no earlier than 50 us after the supplies and
-the reference current are up, which the row power_up_wait holds against the
-start-up bench's settling time. The bias has no loop that can rest at zero
-current. The single-ended first stage refers its input to the column supply,
-so a supply change between the two decisions of a conversion moves the code by
-about 4.8 LSB per mV. To keep that share of the code noise under 0.5 LSB rms,
+After power-up the bias lines and the ramp reference settle within 26.1 us
+for supplies and reference current rising in 10 us (a faster rise takes
+longer), so the first conversion starts no earlier than 50 us after they
+are up; the row power_up_wait holds that wait against the start-up bench's
+settling time. The first conversion after power-up reads wrong and is
+discarded, because every pixel starts at 0 V and its first reset swings the
+column lines. A pixel must not pull its column line more than the
+converter's full range (0.3 V) below its reset level; a saturated pixel that
+pulls it further upsets the next row's conversions by many codes, so a
+pixel with a larger swing needs a column clamp. The ramp takes several
+cycles to follow a new trim code, so trim_in is set before conversions
+start, and conversions during a change are discarded. The bias has no loop
+that can rest at zero current. The single-ended first stage refers its input
+to the column supply, so a supply change between the two decisions of a
+conversion moves the code by about 4.8 LSB per mV. To keep that share of the code noise under 0.5 LSB rms,
 the column supply's noise between the decisions (about 2 us apart) must stay
 below about 0.1 mV rms.
 
