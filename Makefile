@@ -12,8 +12,8 @@ CORNER  ?= tt
 
 .PHONY: sim test layout flow check crossings plots pending clean
 
-# whole column at one corner
-sim:
+# whole column at one corner, on the drawn comparator
+sim: layout
 	$(SIGNOFF) sim signoff/adc.toml conversion --corner $(CORNER)
 
 # product code and logic tests

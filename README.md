@@ -183,8 +183,9 @@ shows the strip with its bottom edge down.
 
 ## 4. Commands
 
-`make sim` runs the whole column in its array at the typical corner (the
-conversion bench) and prints its codes. `make layout` draws the comparator.
+`make sim` draws the comparator if its GDS is not built, then runs the
+whole column in its array at the typical corner (the conversion bench) and
+prints its codes. `make layout` draws the comparator.
 `make flow` runs the kit's stock OpenROAD flow on adc_logic into build/flow
 (about 15 minutes), unless its results are fresh for the RTL and flow/.
 `make plots` draws the datasheet's curves (doc/datasheet.rst) from the last
