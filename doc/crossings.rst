@@ -55,10 +55,14 @@ The table below gives the figures of ``make crossings`` on the clean clone
 of commit 6e1b316 that its sign-off run used (the comparator extracted from
 its layout, with its input cascode, the other blocks from their schematics,
 the array in place). Every figure that was measured meets its limit (trim
-range 15 %, phase margin 60 deg, power-up wait 50 us, noise 500 uV, offset
-sigma 2 mV, reset crossing mean -/+ 3 sigma within 6.83 to 56.17 counts,
-code error 2 LSB, array shift 0.5 LSB, follower gain 0.75). The noise
-stretch goal of 350 uV is missed at every crossing but ff_1v9_0c.
+range 15 %, phase margin 60 deg, power-up wait 50 us as then stated, noise
+500 uV, offset sigma 2 mV, reset crossing mean -/+ 3 sigma within 6.83 to
+56.17 counts, code error 2 LSB, array shift 0.5 LSB, follower gain 0.75).
+The noise stretch goal of 350 uV is missed at every crossing but ff_1v9_0c.
+The start-up bench of that commit read the ramp current, not the ramp
+generator's own reference, at the middle trim code, so its settling figures
+leave out the slower reference (section 8 of the kolumn-slope ADC column
+datasheet).
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +92,7 @@ stretch goal of 350 uV is missed at every crossing but ff_1v9_0c.
      - 89.5
      - 88.0
      - 90.8
-   * - Power-up settling (us)
+   * - Power-up settling of the bias lines and ramp current (us)
      - 33.9
      - 31.0
      - 29.3

@@ -138,7 +138,7 @@ One conversion cycle runs as follows, in counts of 10 ns.
      - code loaded at its second count, then read out
 
 A cycle is 498 counts (4.98 us), or 1394 counts with the 1024-count window.
-The first conversion starts no earlier than 50 us after the supplies and
+The first conversion starts no earlier than 100 us after the supplies and
 the reference current are up, and is discarded (section 8).
 
 4. Electrical characteristics
@@ -261,8 +261,9 @@ same run:
 follower gain 0.888 at least, array shift within -0.31 and -0.07 LSB,
 trimmed slope error of every mismatch sample within -0.38 and 0.36 %,
 offset sigma at most 0.43 mV at every corner, reset crossing mean -/+ 3
-sigma within 17.8 and 28.1 counts, power-up settling at most 26.1 us, an
-above-reset pixel read as early, and, over 32 back-to-back cycles of a dark
+sigma within 17.8 and 28.1 counts, power-up settling at most 92.5 us
+(start-up bench alone on commit 53ea0c8), an above-reset pixel read as
+early, and, over 32 back-to-back cycles of a dark
 row and a 24-code column from the operating point, the comparator back on
 the undecided side at least 9.0 counts before the signal lead-in (row
 continuous_return, at least 7) with the held load-cascode bias moving by
@@ -437,10 +438,12 @@ The first stage refers its input to the column supply, so a supply step
 between the two decisions moves the code by 4.78 to 4.88 LSB per mV. To
 keep that share of the code noise under 0.5 LSB rms, the column supply's
 noise between the decisions (about 2 us apart) must stay below about 0.1 mV
-rms. After power-up the bias lines and the ramp reference settle within
-26.1 us for supplies and reference current rising in 10 us (a faster rise
-takes longer), so the first conversion starts no earlier than 50 us after
-they are up. The first conversion after power-up reads wrong and is
+rms. After power-up the bias lines settle within 26.1 us and the ramp
+generator's reference within 92.5 us for supplies and reference current
+rising in 10 us (a faster rise takes longer), so the first conversion
+starts no earlier than 100 us after they are up (start-up bench alone at
+each corner on commit 53ea0c8, comparator extracted, other blocks from
+their schematics). The first conversion after power-up reads wrong and is
 discarded, because every pixel starts at 0 V and its first reset swings the
 column lines.
 

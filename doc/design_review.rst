@@ -334,6 +334,12 @@ be wrong. The table below gives each departure and the run behind it.
      - Each comparator line takes back the charge each bs edge injects
        before bs falls, so its held bias stops climbing (note 61 of the
        Design notes of the ADC column).
+   * - D7
+     - The first conversion waits 100 us after power-up, not the plan's
+       50 us.
+     - After a 10 us rise the ramp generator's mirror gate comes within
+       0.1 % of slope only 92.5 us after the supply at ss_cold (start-up
+       bench, commit 53ea0c8).
 
 5. Review of the comparator change for the ramp INL
 ===================================================

@@ -67,7 +67,9 @@ columns as an m copy sharing the ramp, the bias lines and the 1 ohm supply
 feeds). The noise figures are estimates from .noise spectra, the model
 figures come from the behavioural model with its parameters from that run's
 block simulations, and the logic figures from Icarus and from the stock
-OpenROAD flow of adc_logic with 8 columns.
+OpenROAD flow of adc_logic with 8 columns. The power-up row alone comes
+from `signoff sim signoff/adc.toml startup --corner C` at each corner on
+commit 53ea0c8, on the same netlists.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -86,7 +88,7 @@ OpenROAD flow of adc_logic with 8 columns.
 | Slope change, decided against undecided array (%) | reported | 0.062 | 0.060 | 0.065 |
 | Auto-zero loop phase margin in the array (deg) | 60 | 89.8 | 90.2 | 88.6 |
 | Follower gain over the transfer | 0.75 | 0.890 to 0.894 | 0.888 to 0.891 | 0.893 to 0.899 |
-| Bias lines and ramp reference settled after power-up (us) | 50 | 25.8 | 25.8 | 26.1 |
+| Bias lines, then ramp generator reference, settled after power-up (us) | 100 | 25.8, 83.0 | 25.8, 92.5 | 26.1, 72.9 |
 | Column power (uW) | 15 | 8.28 | | |
 | Ramp generator power (uW) | 20 | 13.1 | | |
 | Bias block power, shared (uW) | reported | 21.1 | | |
@@ -131,11 +133,11 @@ samples hold the comparator's output high through auto-zero and decide much
 later; that set holds none, so a larger set gives a larger sigma and a wider
 reset crossing. Power is judged at tt only.
 
-After power-up the bias lines and the ramp reference settle within 26.1 us
-for supplies and reference current rising in 10 us (a faster rise takes
-longer), so the first conversion starts no earlier than 50 us after they
-are up; the row power_up_wait holds that wait against the start-up bench's
-settling time. The first conversion after power-up reads wrong and is
+After power-up the bias lines settle within 26.1 us and the ramp
+generator's reference within 92.5 us for supplies and reference current
+rising in 10 us (a faster rise takes longer), so the first conversion
+starts no earlier than 100 us after they are up; the row power_up_wait
+holds that wait against the start-up bench's settling time. The first conversion after power-up reads wrong and is
 discarded, because every pixel starts at 0 V and its first reset swings the
 column lines. A pixel must not pull its column line more than the
 converter's full range (0.3 V) below its reset level; a saturated pixel that
