@@ -16,8 +16,8 @@ import sys
 import benchlib
 from benchlib import measure, spice
 
-# the array holds the pre-run near 22 counts
-HELD_RAMP_V = 22 * measure.SLOPE_TARGET * measure.COUNT_S
+# the array holds the pre-run near 46 counts
+HELD_RAMP_V = 46 * measure.SLOPE_TARGET * measure.COUNT_S
 
 # the column level with the pixel in reset, about the same at every corner
 HELD_COLUMN_V = 1.07

@@ -122,9 +122,9 @@ module adc_logic #(
   // ----------------------------------------------------------------------------
 
   // One word per clock, column 0 first, from the count after the column codes
-  // settle. The codes hold until the next signal window closes, at least 498
+  // settle. The codes hold until the next signal window closes, at least 514
   // counts later with start held high, so the readout runs on into the next
-  // cycle's pixel reset without delaying its start, for up to 490 columns.
+  // cycle's pixel reset without delaying its start, for up to 506 columns.
   logic                   words_ready, words_ready_q;
   logic                   reading;
   logic [COLUMN_BITS-1:0] word_index;

@@ -7,7 +7,7 @@
 
 module timing_generator #(
   parameter int PIXEL_RESET   = 50,
-  parameter int RAMP_PRERUN   = 32,
+  parameter int RAMP_PRERUN   = 48,
   parameter int AZ_SETTLE     = 20,
   parameter int AZ_RELEASE    = 4,
   parameter int BS_LEAD       = 16,

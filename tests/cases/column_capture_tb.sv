@@ -12,7 +12,7 @@ module column_capture_tb;
   // ----------------------------------------------------------------------------
 
   localparam int  PIXEL_RESET   = 50;
-  localparam int  RAMP_PRERUN   = 32;
+  localparam int  RAMP_PRERUN   = 48;
   localparam int  AZ_SETTLE     = 20;
   localparam int  AZ_RELEASE    = 4;
   localparam int  BS_LEAD       = 16;
