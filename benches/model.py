@@ -43,7 +43,7 @@ FOLLOWER_LAW  = 0.35          # fitted fall, a little beyond full scale
 RUNS = {
     "low_flat":  (12,  12,  0),
     "mid_flat":  (40,  40,  0),
-    "high_flat": (90,  90,  0),
+    "high_flat": (72,  72,  0),
     "long_flat": (500, 500, 1),
 }
 JUDGED = {0: 2, 1: 1}         # judged cycles after the warm-up, by window
