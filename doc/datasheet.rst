@@ -107,7 +107,7 @@ One conversion cycle runs as follows, in counts of 10 ns.
      - 50
      - px_rst, az, bs and ramp_rst high
    * - Ramp pre-run
-     - 32
+     - 48
      - px_rst and ramp_rst low, ramp_run high
    * - Auto-zero settle
      - 20
@@ -137,7 +137,10 @@ One conversion cycle runs as follows, in counts of 10 ns.
      - 10
      - code loaded at its second count, then read out
 
-A cycle is 498 counts (4.98 us), or 1394 counts with the 1024-count window.
+A cycle is 514 counts (5.14 us), or 1410 counts with the 1024-count window.
+The reset decision lands 33 to 43 counts into its window (section 6), so
+codes above about 85 overflow the 128-count signal window, and the
+1024-count window covers the full range.
 The first conversion starts no earlier than 100 us after the supplies and
 the reference current are up, and is discarded (section 8).
 
@@ -147,8 +150,11 @@ the reference current are up, and is discarded (section 8).
 The table below gives every row of the specification with its limit and its
 worst figure over the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, passives
 high) and ff_hot (1.9 V, 70 C, passives low). Every figure comes from
-``signoff run signoff/adc.toml`` on commit 8f73125, run whole in a working
-copy of that commit. "Extracted" means the comparator was simulated from its extracted
+``signoff run signoff/adc.toml`` on commit c1e7c20, run whole in a working
+copy of that commit, except the model rows, which come from the model bench
+alone at each corner on commit 8ce7549 (that run's model bench overflowed
+the signal window at ss_cold with an input the bench now sets lower).
+"Extracted" means the comparator was simulated from its extracted
 layout and the other blocks from their schematics, with the column inside
 its array; "model" means the behavioural model with its parameters from that
 run's block simulations; "Icarus" means the logic alone, and "flow" the
@@ -165,7 +171,7 @@ routed logic of 8 columns from the kit's stock OpenROAD flow.
      - Status
    * - Code error, dark and low light (LSB)
      - within 2
-     - 1.06 (ff_hot)
+     - 1.08 (ff_hot)
      - extracted
      - met
    * - Random noise at the pixel output (uV rms)
@@ -195,7 +201,7 @@ routed logic of 8 columns from the kit's stock OpenROAD flow.
      - met
    * - Ramp INL over 600 mV (LSB)
      - 0.5
-     - 0.285 (ff_hot)
+     - 0.282 (ff_hot)
      - extracted
      - met
    * - Auto-zero phase margin (deg)
@@ -215,19 +221,19 @@ routed logic of 8 columns from the kit's stock OpenROAD flow.
      - met
    * - Counter power, 8 columns at 100 MHz (uW)
      - reported
-     - 95 (tt)
+     - 89 (tt)
      - flow
      - reported
    * - Model less transistor codes (LSB)
      - within 1
-     - -1 (tt, ss_cold), 1 (ff_hot)
+     - 1 (tt), -1 (ss_cold)
      - model, extracted
      - met
    * - Converter INL, 1024-count window (LSB)
      - 1, goal
-     - 0.46 (tt)
+     - 1.02 (ff_hot)
      - model
-     - met
+     - missed
    * - Logic bench mismatches
      - 0
      - 0 of 120 conversions
@@ -245,29 +251,31 @@ routed logic of 8 columns from the kit's stock OpenROAD flow.
      - met
    * - Logic flow: setup and hold slack, slow corner (ns)
      - 0
-     - 0.238 and 0.487
+     - 0.151 and 0.532
      - flow
      - met
    * - Logic flow: setup and hold slack, fast corner (ns)
      - 0
-     - 1.386 and 0.179
+     - 1.362 and 0.123
      - flow
      - met
 
 The project's row on the trim law, which the model's slope table assumes
-straight between the codes it measures, reads at most 0.0011 % against its
+straight between the codes it measures, reads at most 0.0008 % against its
 0.05 % bound. The project's own rows from the design review are met on the
 same run:
-follower gain 0.888 at least, array shift within -0.31 and -0.07 LSB,
+follower gain 0.888 at least, array shift within -0.28 and -0.06 LSB,
 trimmed slope error of every mismatch sample within -0.38 and 0.36 %,
 offset sigma at most 0.43 mV at every corner, reset crossing mean -/+ 3
-sigma within 17.8 and 28.1 counts, power-up settling at most 92.5 us
-(start-up bench alone on commit 53ea0c8), an above-reset pixel read as
-early, and, over 32 back-to-back cycles of a dark
+sigma within 33.0 and 43.3 counts, power-up settling at most 92.5 us, an
+above-reset pixel read as early, and, over 32 back-to-back cycles of a dark
 row and a 24-code column from the operating point, the comparator back on
-the undecided side at least 9.0 counts before the signal lead-in (row
+the undecided side at least 21.1 counts before the signal lead-in (row
 continuous_return, at least 7) with the held load-cascode bias moving by
-16 mV or less.
+13 mV or less. Under the column's own noise, 64 dark conversions on each
+of the two of 32 mismatch samples that fall back latest at ff_hot read
+none early (row noisy_dark_early) and fall back at least 17.1 counts before
+the signal lead-in (row noisy_fall_back, at least 7).
 
 5. Noise
 ========
@@ -350,6 +358,47 @@ generator and the other 319 columns hold less than 0.01 % each.
 The row noise above adds the bias block's share of the pixel noise to the
 ramp's noise, both common to every column of a row.
 
+The same noise moves the comparator's fall back after each ramp reset, which
+digital CDS does not remove. The noisy dark bench puts the decision
+spectrum's white level and flicker corner, referred to the pixel output, in
+series with the comparator input as a seeded source, and converts 64 dark
+cycles on each of the two of 32 mismatch samples that fall back latest. The
+table below gives its figures, at ff_hot from the sign-off run and at tt and
+ss_cold from the bench alone on the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Source white level at the pixel output (nV/rtHz)
+     - 87
+     - 79
+     - 99
+   * - Source flicker corner (kHz)
+     - 176
+     - 204
+     - 145
+   * - Fall back before the signal lead-in without noise, least of 32 (counts)
+     - 20.1
+     - 20.2
+     - 19.3
+   * - Same with noise, least of 128 (counts)
+     - 18.6
+     - 19.1
+     - 17.1
+   * - Spread of the fall back with noise, rms (counts)
+     - 0.56
+     - 0.45
+     - 0.77
+   * - Conversions read early
+     - 0 of 128
+     - 0 of 128
+     - 0 of 128
+
 6. Offset
 =========
 
@@ -367,13 +416,13 @@ reset crossing it sets are as follows.
      - ss_cold
      - ff_hot
    * - Offset mean and sigma (mV)
-     - 6.82 and 0.43
-     - 7.24 and 0.41
-     - 6.24 and 0.42
+     - 6.88 and 0.43
+     - 7.26 and 0.41
+     - 6.27 and 0.42
    * - Reset crossing mean and sigma (counts)
-     - 23.3 and 1.5
-     - 23.9 and 1.4
-     - 22.1 and 1.4
+     - 38.6 and 1.5
+     - 39.1 and 1.4
+     - 37.4 and 1.5
 
 These figures are those of the 30 samples of that run. Some samples hold
 the comparator's output high through auto-zero and decide much later; that
@@ -453,13 +502,13 @@ column lines.
 The full-range transfer in the 1024-count window comes from the behavioural
 model, with its parameters from the block simulations of the same run. Its
 INL at the column, the converter's own input, against the best-fit line is
-0.46 LSB at tt, 0.24 at ss_cold and 0.30 at ff_hot; at tt it is set by the
-one count of the ramp's profile that falls on the array's reset decision
-(design notes 63). The model takes the follower's gain as falling by 2.5 to 3.3
-% per volt of floating-diffusion fall, and it reads within one code of the
-transistors at 12, 40, 90 and 500 codes at every corner. On transistors,
-an input of about 880 codes in the long window reads within 0.003 and 2.35
-LSB of its expected code. The conversion bench takes that code from the
+0.25 LSB at tt, 0.23 at ss_cold and 1.02 at ff_hot, which misses the 1 LSB
+goal; at ff_hot it is set by the one count of the ramp's profile that falls
+on the array's reset decision (design notes 63 and 65). The model takes the
+follower's gain as falling by 2.5 to 3.3 % per volt of floating-diffusion
+fall, and it reads within one code of the transistors at 12, 40, 72 and 500
+codes at every corner. On transistors, an input of about 880 codes in the
+long window reads within 0.01 and 2.36 LSB of its expected code. The conversion bench takes that code from the
 column's settled level before each lead-in, so the error includes the
 floating diffusion's droop and the column's settling over the window,
 about 1.6 LSB by 490 codes (design notes 57).

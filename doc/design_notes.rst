@@ -696,3 +696,49 @@ says otherwise.
        kick at another point.
      - None: the goal of 1 LSB holds. The profile samples the kick once a
        count, so that count's value swings with the decision's fraction.
+   * - 64
+     - timing generator
+     - In dark conversions at ff_hot with the column's own noise, the
+       comparator's fall back after the ramp reset before the signal
+       window moved by 3.4 counts rms, and on the latest of 32 mismatch
+       samples it came as late as 6.4 counts into the signal lead-in (2.73
+       counts before it without noise, 8.9 counts on average). A comparator
+       that has not fallen back about 10 counts into the lead-in does not
+       fall back at all and reads count 0 as early. After the ramp reset
+       the input sits one pre-run (32 counts, about 5 mV at ff_hot) below
+       its trip point, and the band-limited first-stage output then took
+       about 25 counts to climb the 0.33 V from the lower clamp to the
+       trip, slowly enough for the noise to move it. The earlier benches
+       judged the fall back on nominal devices or without noise (noisy dark
+       bench at ff_hot on commit 260b9a8, outside signoff on the netlists
+       that signoff sim wrote).
+     - The ramp pre-run is 48 counts, so the input sits half as far again
+       below its trip after each ramp reset. At ff_hot the noise-free fall
+       back reads 21.2 counts on average and 19.3 at least over 32
+       samples, and under noise 17.1 counts at least and 0.8 counts rms,
+       with no conversion early (same bench on commit c1e7c20, and in its
+       sign-off run). At tt and ss_cold the same bench alone reads 20.1 and
+       20.2 counts at least without noise and 18.6 and 19.1 with it. The
+       reset decision lands 16 counts later in its window, so the model
+       bench's high input is 72 codes (90 overflowed the 128-count window
+       at ss_cold). Three other fixes
+       were run on the extracted netlist at ff_hot: the lower clamp's gate
+       raised by 0.1 to 0.2 V through an ideal source (15.5 to 22.3
+       counts), which no node of the comparator can give, since swapping
+       its reference and shift diodes raised the gate by 0.5 V and the
+       clamp then held the first stage at 1.19 V; and a 64-count ramp
+       reset (33.2 counts), which leaves the slow, noise-prone climb as it
+       was.
+   * - 65
+     - model bench, open
+     - With the 48-count pre-run the model's converter INL at ff_hot read
+       1.02 LSB against its 1 LSB goal (0.30 before; 0.25 at tt and 0.23 at
+       ss_cold). The ramp profile's count 37, where the array decides at its
+       reset level, reads -1.03 LSB while every other count stays within
+       0.29 LSB: the profile samples the array's decision kick once a count,
+       as in note 63, and the decision now falls at another fraction of the
+       count (model bench at each corner on commit 8ce7549).
+     - None yet. The goal is a stretch row, printed as missed. A profile
+       that averages each count over its whole period, as a column's
+       crossing sees the ramp, would read the kick without the sampling
+       phase.

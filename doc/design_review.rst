@@ -337,9 +337,14 @@ be wrong. The table below gives each departure and the run behind it.
    * - D7
      - The first conversion waits 100 us after power-up, not the plan's
        50 us.
-     - After a 10 us rise the ramp generator's mirror gate comes within
-       0.1 % of slope only 92.5 us after the supply at ss_cold (start-up
-       bench, commit 53ea0c8).
+     - After a 10 us rise the ramp generator's mirror gate settles within
+       0.1 % of slope 92.5 us after the supply at ss_cold (start-up bench,
+       commit 53ea0c8).
+   * - D8
+     - The ramp pre-run is 48 counts, not the plan's 32.
+     - With 32 counts the column's noise left dark conversions at ff_hot
+       falling back inside the lead-in (note 64 of the Design notes of the
+       ADC column).
 
 5. Review of the comparator change for the ramp INL
 ===================================================

@@ -47,82 +47,94 @@ mismatch.
 ```
 
 The sequence is that of the architecture with three changes, made so that
-every column rests firmly on the undecided side after the ramp reset at every
-corner and mismatch sample, and the reset crossing still falls in the middle of
-its window. The ramp pre-run is 32 counts, the lead-in before each window is 32
-counts (16 in the plan), and the ramp reset before each window is 40 counts (30
-in the plan). A cycle is 498 counts (4.98 us), or 1394 counts with the
-1024-count window. bs falls 16 counts before az.
+every column is back on the undecided side well before each lead-in at every
+corner and mismatch sample, under its own noise too. The ramp pre-run is 48
+counts (32 in the plan), the lead-in before each window is 32 counts (16 in
+the plan), and the ramp reset before each window is 40 counts (30 in the
+plan). A cycle is 514 counts (5.14 us), or 1410 counts with the 1024-count
+window. bs falls 16 counts before az. The reset decision lands 33 to 43
+counts into its window, so codes above about 85 overflow the 128-count
+signal window, and the 1024-count window covers the full range.
 
 ## 2. Results
 
 The table below gives the figures of `signoff run signoff/adc.toml` on
-commit 8f73125, run whole in a working copy of that commit (report in
-build/signoff/adc/report.json, per-corner logs beside it). The comparator is
-simulated from its extracted layout (Magic, wiring capacitance), and the
-pixel follower, the pixel sink, the ramp generator and the bias block from
-their schematics with junction areas; signoff's table calls every row "on the
-schematic" for that reason. The column sits inside its array (the other 319
-columns as an m copy sharing the ramp, the bias lines and the 1 ohm supply
-feeds). The noise figures are estimates from .noise spectra, the model
-figures come from the behavioural model with its parameters from that run's
-block simulations, and the logic figures from Icarus and from the stock
-OpenROAD flow of adc_logic with 8 columns. The power-up row alone comes
-from `signoff sim signoff/adc.toml startup --corner C` at each corner on
-commit 53ea0c8, on the same netlists.
+commit c1e7c20, run whole in a working copy of that commit (report in
+build/signoff/adc/report.json, per-corner logs beside it), except the model
+rows, which come from the model bench alone at each corner on commit 8ce7549
+(`signoff sim signoff/adc.toml model --corner C`, same netlists), because
+that run's model bench overflowed the signal window at ss_cold. The
+comparator is simulated from its extracted layout (Magic, wiring
+capacitance), and the pixel follower, the pixel sink, the ramp generator and
+the bias block from their schematics with junction areas; signoff's table
+calls every row "on the schematic" for that reason. The column sits inside
+its array (the other 319 columns as an m copy sharing the ramp, the bias
+lines and the 1 ohm supply feeds). The noise figures are estimates from
+.noise spectra, the model figures come from the behavioural model with its
+parameters from that run's block simulations, and the logic figures from
+Icarus and from the stock OpenROAD flow of adc_logic with 8 columns.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Code error, 0, 24 and 64 codes, flat and contrasting rows, two cycles, and the last four of 32 back-to-back cycles of 0 and 24 codes (LSB) | within 2 | -0.16 to 0.99 | -0.68 to -0.35 | -0.09 to 1.06 |
-| Comparator return before the signal lead-in over those 32 cycles, least (counts) | 7 | 11.7 | 13.2 | 9.0 |
-| Held load-cascode bias over those 32 cycles, first to last (V) | reported | 0.911 to 0.907 | 0.945 to 0.929 | 0.872 to 0.868 |
-| Array shift, contrasting row less flat row (LSB) | within 0.5 | -0.21 to -0.11 | -0.31 to -0.07 | -0.12 to -0.07 |
+| Code error, 0, 24 and 64 codes, flat and contrasting rows, two cycles, and the last four of 32 back-to-back cycles of 0 and 24 codes (LSB) | within 2 | -0.14 to 0.99 | -0.67 to 0.50 | -0.05 to 1.08 |
+| Comparator return before the signal lead-in over those 32 cycles, least (counts) | 7 | 21.8 | 21.8 | 21.1 |
+| Noisy dark conversions read early, 64 on each of the two latest of 32 mismatch samples | 0 | 0 | 0 | 0 |
+| Comparator return before the signal lead-in in those noisy conversions, least (counts) | 7 | 18.6 | 19.1 | 17.1 |
+| Held load-cascode bias over those 32 cycles, first to last (V) | reported | 0.911 to 0.906 | 0.945 to 0.932 | 0.872 to 0.867 |
+| Array shift, contrasting row less flat row (LSB) | within 0.5 | -0.18 to -0.13 | -0.28 to -0.07 | -0.09 to -0.06 |
 | Random noise at the pixel output, estimate (uV rms) | 500 | 358 | 327 | 390 |
 | Row noise from the shared blocks, estimate (uV rms) | reported | 60 | 58 | 64 |
 | Column offset sigma, the run's 30 samples (mV) | 2 | 0.43 | 0.41 | 0.42 |
-| Reset crossing, mean -/+ 3 sigma of the run's 30 samples (counts) | 6.83 to 56.17 | 18.7 to 27.8 | 19.6 to 28.1 | 17.8 to 26.5 |
-| Trimmed slope error over 1.7 to 1.9 V and 0 to 70 C (%) | within 0.5 | -0.22 to -0.17 | -0.25 to -0.21 | -0.31 to -0.26 |
+| Reset crossing, mean -/+ 3 sigma of the run's 30 samples (counts) | 6.83 to 56.17 | 34.0 to 43.1 | 34.9 to 43.3 | 33.0 to 41.7 |
+| Trimmed slope error over 1.7 to 1.9 V and 0 to 70 C (%) | within 0.5 | -0.22 to -0.17 | -0.26 to -0.21 | -0.31 to -0.26 |
 | Same, 30 mismatch samples each with its own trim (%) | within 0.5 | | -0.29 to 0.32 | -0.38 to 0.36 |
 | Trim range up and down (%) | 15 | 19.2 and 19.9 | 19.2 and 19.9 | 19.2 and 19.9 |
-| Ramp INL over 600 mV (LSB) | 0.5 | 0.278 | 0.257 | 0.285 |
-| Slope change, decided against undecided array (%) | reported | 0.062 | 0.060 | 0.065 |
+| Ramp INL over 600 mV (LSB) | 0.5 | 0.279 | 0.254 | 0.282 |
+| Slope change, decided against undecided array (%) | reported | 0.061 | 0.058 | 0.063 |
 | Auto-zero loop phase margin in the array (deg) | 60 | 89.8 | 90.2 | 88.6 |
-| Follower gain over the transfer | 0.75 | 0.890 to 0.894 | 0.888 to 0.891 | 0.893 to 0.899 |
+| Follower gain over the transfer | 0.75 | 0.890 to 0.894 | 0.888 to 0.891 | 0.892 to 0.897 |
 | Bias lines, then ramp generator reference, settled after power-up (us) | 100 | 25.8, 83.0 | 25.8, 92.5 | 26.1, 72.9 |
 | Column power (uW) | 15 | 8.28 | | |
 | Ramp generator power (uW) | 20 | 13.1 | | |
 | Bias block power, shared (uW) | reported | 21.1 | | |
-| Code shift per mV of column supply (LSB/mV) | reported | 4.88 | 4.78 | 4.81 |
-| Comparator delay as the bench times it (counts) | reported | 25.1 | 24.3 to 24.4 | 26.1 |
-| Full-range input (about 880 codes), error with the pixel's droop over the window (LSB) | reported | 0.59 to 2.35 | 0.003 to 1.79 | 0.51 to 1.40 |
-| Full-range shift, dark row less flat row (LSB) | goal 1 | -0.64 | -0.42 | -0.48 |
-| Model less transistor codes, 12 to 500 codes (LSB) | within 1 | -1 to 0 | -1 to 0 | 0 to 1 |
-| Converter INL over the 1024-count window, model (LSB) | goal 1 | 0.46 | 0.24 | 0.30 |
-| Trim law's departure from a straight line through codes 0, 16, 32, 48 and 63 (%) | 0.05 | 0.0007 | 0.0003 | 0.0011 |
+| Code shift per mV of column supply (LSB/mV) | reported | 4.88 | 4.78 | 4.80 |
+| Comparator delay as the bench times it (counts) | reported | 25.1 | 24.3 | 26.0 |
+| Full-range input (about 880 codes), error with the pixel's droop over the window (LSB) | reported | 0.61 to 2.36 | 0.01 to 0.79 | 0.55 to 1.42 |
+| Full-range shift, dark row less flat row (LSB) | goal 1 | -0.63 | -0.41 | -0.47 |
+| Model less transistor codes, 12 to 500 codes (LSB) | within 1 | 0 to 1 | -1 to 0 | 0 |
+| Converter INL over the 1024-count window, model (LSB) | goal 1 | 0.25 | 0.23 | 1.02 |
+| Trim law's departure from a straight line through codes 0, 16, 32, 48 and 63 (%) | 0.05 | 0.0006 | 0.0003 | 0.0008 |
 | Logic bench mismatches, of 120 conversions | 0 | 0 | | |
 | Unknown logic outputs after reset | 0 | 0 | | |
 | Logic flow: route violations, clock period (ns), derate (%) | 0, 10, 5 | 0, 10, 5 | | |
-| Logic flow: setup and hold slack, slow and fast corners (ns) | 0 | 0.238 and 0.487, 1.386 and 0.179 | | |
-| Counter power at 100 MHz, 8 columns, routed (uW) | reported | 95 | | |
+| Logic flow: setup and hold slack, slow and fast corners (ns) | 0 | 0.151 and 0.532, 1.362 and 0.123 | | |
+| Counter power at 100 MHz, 8 columns, routed (uW) | reported | 89 | | |
 
 The drawn comparator alone (`signoff run signoff/comparator.toml`, on the
 same commit) passes its drawn checks (the kit's KLayout deck and Magic's full rules
 with no error, LVS match, extraction) and its own row, the auto-zero phase
 margin with the comparator's lines from a bench model.
 
-Every row of the specification is met on this run, and its four planted
-faults are caught. Its lock check failed only because the limits locked for
-the drawn bias block, pixel sink and ramp generator were not yet copied in;
-the next commit copies them, and those three blocks stand in
-signoff/pending, as they are not drawn yet. The conversion bench also
-converts a dark row and a 24-code column in 32 back-to-back cycles from the
-operating point, judges the last four codes under the code error rows, and
-holds the comparator's fall back from each ramp reset at least 7 counts
-before the signal lead-in (the project's row continuous_return; 16
-mismatch samples at ff_hot fell back up to 6.3 counts later than nominal
-devices, design notes 61). The stretch goal of 350 uV of noise is missed at tt and
-ff_hot (358 and 390 uV): the input cascode that brought the ramp INL from
-0.54 to 0.28 LSB added about 5 % (design notes 54, design review C3). The
+Every row of the specification is met on this run, with the model rows from
+the reruns, and its four planted faults are caught. The conversion bench
+also converts a dark row and a 24-code column in 32 back-to-back cycles from
+the operating point, judges the last four codes under the code error rows,
+and holds the comparator's fall back from each ramp reset at least 7 counts
+before the signal lead-in (the project's row continuous_return). The noisy
+dark bench holds the same under the column's own noise: it converts a dark
+row on 32 mismatch samples, picks the two whose comparator falls back
+latest, and converts 64 dark cycles on each with the noise bench's decision
+spectrum (white level and flicker corner, referred to the pixel output) as a
+seeded source in series with the comparator input. Its rows are judged at
+ff_hot, where the fall back is least; the tt and ss_cold figures in the
+table come from the same bench run alone on commit c1e7c20 (`signoff sim
+signoff/adc.toml noisy_dark --corner C`). The fall back under noise spread
+by 0.8 counts rms or less. The model's converter INL misses its 1 LSB goal
+at ff_hot (1.02 LSB): the ramp profile's one count at the array's reset
+decision samples the decision's kick (design notes 65). The stretch goal of
+350 uV of noise is missed at tt and ff_hot (358 and 390 uV): the input
+cascode that brought the ramp INL from 0.54 to 0.28 LSB added about 5 %
+(design notes 54, design review C3). The
 comparator delay that the conversion bench prints is timed from the input
 back at its auto-zero level before az falls, and the row
 reset_window_margin holds the reset crossing that a delay budget would
@@ -131,15 +143,17 @@ project's row offset_sigma_corners at every corner. The offset and
 reset-crossing figures are those of the 30 samples of that run. Some
 samples hold the comparator's output high through auto-zero and decide much
 later; that set holds none, so a larger set gives a larger sigma and a wider
-reset crossing. Power is judged at tt only.
+reset crossing. Power is judged at tt only. The bias block, the pixel sink
+and the ramp generator are not drawn yet, so their locked limits stand in
+signoff/pending.
 
-After power-up the bias lines settle within 26.1 us and the ramp
-generator's reference within 92.5 us for supplies and reference current
-rising in 10 us (a faster rise takes longer), so the first conversion
-starts no earlier than 100 us after they are up; the row power_up_wait
-holds that wait against the start-up bench's settling time. The first conversion after power-up reads wrong and is
-discarded, because every pixel starts at 0 V and its first reset swings the
-column lines. A pixel must not pull its column line more than the
+After power-up the bias lines settle within 26.1 us and the ramp generator's
+reference within 92.5 us for supplies and reference current rising in 10 us
+(a faster rise takes longer), so the first conversion starts no earlier than
+100 us after they are up; the row power_up_wait holds that wait against the
+start-up bench's settling time. The first conversion after power-up reads
+wrong and is discarded, because every pixel starts at 0 V and its first
+reset swings the column lines. A pixel must not pull its column line more than the
 converter's full range (0.3 V) below its reset level; a saturated pixel that
 pulls it further upsets the next row's conversions by many codes, so a
 pixel with a larger swing needs a column clamp. The ramp takes several
