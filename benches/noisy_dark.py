@@ -139,26 +139,24 @@ def analyse(env, folder, log, cycles, first):
     return conversion.analyse(folder, log, (0,) * cycles, env.vdd, first=first)
 
 
-def screen(env, code):
+def screen(env, code, samples):
     """Noise-free fall back of every sample; returns (seed, margin) from the least."""
-    samples = {seed: sample_env(env, seed) for seed in SEEDS}
     decks = {f"screen_{seed}": dark_deck(sample, code, SCREEN_CYCLES) for seed, sample in samples.items()}
     logs = conversion.run_all(decks, env.folder, PARALLEL)
     margins = {}
-    for seed in SEEDS:
+    for seed in samples:
         name = f"screen_{seed}"
         cycles = analyse(samples[seed], env.folder / name, logs[name], SCREEN_CYCLES, SCREEN_CYCLES - 1)
         margins[seed] = cycles[-1]["return_margin"]
     return sorted(margins.items(), key=lambda item: item[1])
 
 
-def noisy_runs(env, code, seeds, en2, f_cn):
-    """Noisy dark conversions of each chosen sample; returns their cycles by sample."""
+def noisy_runs(env, code, samples, en2, f_cn):
+    """Noisy dark conversions of each sample given; returns their cycles by sample."""
     cycles = WARM_UP + JUDGED
     duration = conversion.stop_time((0,) * cycles) + 100e-9
     decks, plans = {}, {}
-    for seed in seeds:
-        sample = sample_env(env, seed)
+    for seed, sample in samples.items():
         for run in range(RUNS_EACH):
             name = f"noisy_{seed}_{run}"
             # relative to the deck's own folder, where ngspice runs
@@ -167,7 +165,7 @@ def noisy_runs(env, code, seeds, en2, f_cn):
             decks[name] = dark_deck(sample, code, cycles, "noise.txt")
             plans[name] = (seed, sample)
     logs = conversion.run_all(decks, env.folder, PARALLEL)
-    results = {seed: [] for seed in seeds}
+    results = {seed: [] for seed in samples}
     for name, (seed, sample) in plans.items():
         results[seed] += analyse(sample, env.folder / name, logs[name], cycles, WARM_UP)
     return results
@@ -178,9 +176,10 @@ def main():
     code, _ = benchlib.trim_search(env, env.folder)
     conversion.compile_logic(env)
     en2, f_cn = input_noise(env)
-    ranked = screen(env, code)
+    samples = {seed: sample_env(env, seed) for seed in SEEDS}
+    ranked = screen(env, code, samples)
     chosen = [seed for seed, _ in ranked[:CHOSEN]]
-    results = noisy_runs(env, code, chosen, en2, f_cn)
+    results = noisy_runs(env, code, {seed: samples[seed] for seed in chosen}, en2, f_cn)
 
     spice.print_figure("trim_code", code)
     spice.print_figure("noise_white_nv", 1e9 * math.sqrt(en2))
