@@ -742,3 +742,17 @@ says otherwise.
        that averages each count over its whole period, as a column's
        crossing sees the ramp, would read the kick without the sampling
        phase.
+   * - 66
+     - start-up bench
+     - The bench took the ramp reference as settled once the current into
+       the ramp generator's iref pin was within 1 % of its operating point,
+       at the middle trim code. That current is 1.000 uA 20 us after a
+       10 us rise, while the gate of the generator's long mirror units,
+       dragged up with vdd and pulled back by the 1 uA reference alone,
+       still sat 51 mV high at ss_cold 50 us after it, and the second
+       conversion's slope read 2.4 % low at tt and 16.8 % low at ss_cold.
+     - The bench reads the pin's source-gate voltage at the corner's trim
+       code, within the move that 0.1 % more reference current gives. It
+       settles in 83.0, 92.5 and 72.9 us at tt, ss_cold and ff_hot (start-up
+       bench at each corner on commit 53ea0c8), and the stated wait is
+       100 us.
