@@ -138,9 +138,10 @@ One conversion cycle runs as follows, in counts of 10 ns.
      - code loaded at its second count, then read out
 
 A cycle is 514 counts (5.14 us), or 1410 counts with the 1024-count window.
-The reset decision lands 33 to 43 counts into its window (section 6), so
-codes above about 85 overflow the 128-count signal window, and the
-1024-count window covers the full range.
+The reset decision lands 33 to 43 counts into its window on the 30
+samples of section 6, and later on a column that decides late after
+auto-zero, so codes above about 85, and fewer on such a column, overflow
+the 128-count signal window. The 1024-count window covers the full range.
 The first conversion starts no earlier than 100 us after the supplies and
 the reference current are up, and is discarded (section 8).
 

@@ -217,6 +217,12 @@ what was built for it, and the test or run that covers it.
        reference stacks, and the README states the power-up wait.
      - ``startup`` prints ``settle_us`` at every corner. The bias has no loop
        that can rest at zero current, so no row holds it.
+   * - R15
+     - The 128-count window's stated span, about 85 codes, came from 30
+       samples without a late-deciding column; such columns overflow sooner.
+     - minor
+     - Section 3 of the datasheet and the README narrow it.
+     - None; no limit sets it.
 
 3. Review of the revised plan
 =============================

@@ -53,8 +53,11 @@ counts (32 in the plan), the lead-in before each window is 32 counts (16 in
 the plan), and the ramp reset before each window is 40 counts (30 in the
 plan). A cycle is 514 counts (5.14 us), or 1410 counts with the 1024-count
 window. bs falls 16 counts before az. The reset decision lands 33 to 43
-counts into its window, so codes above about 85 overflow the 128-count
-signal window, and the 1024-count window covers the full range.
+counts into its window on the sign-off run's 30 samples, and later on a
+column that decides late after auto-zero (kolumn-slope ADC column
+datasheet, section 6), so codes above about 85, and fewer on such a column,
+overflow the 128-count signal window. The 1024-count window covers the full
+range.
 
 ## 2. Results
 
