@@ -3,8 +3,6 @@
 # Array fixture and deck pieces shared by the command benches
 # ==============================================================================
 
-import fcntl
-import hashlib
 import re
 import sys
 from pathlib import Path
@@ -298,39 +296,10 @@ def run_bench(name, main):
         sys.exit(1)
 
 
-def shared_run(env, deck, folder, name):
-    """Runs a deck once for every bench that makes the same one; returns the log.
-
-    The benches of one corner, or of one mismatch sample, run the same trim
-    search on the same netlist. The first keeps its log under build/cache/,
-    keyed by the deck and the netlist's text without its comments, and the
-    others wait for it and take a copy into their own folder.
-    """
-    folder = Path(folder)
-    netlist = "\n".join(line for line in (env.folder / "cells_m.spice").read_text().splitlines()
-                        if not line.startswith("*"))
-    key = hashlib.sha256((deck.replace(str(env.folder), "<run>") + netlist).encode()).hexdigest()[:32]
-    cache = env.root / "build" / "cache" / name
-    cache.mkdir(parents=True, exist_ok=True)
-    stored = cache / f"{key}.log"
-    with open(cache / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.is_file():
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / f"{name}.sp").write_text(deck)
-            (folder / f"{name}.log").write_text(stored.read_text())
-            return stored.read_text()
-        log = spice.run(deck, folder, name)
-        partial = stored.with_suffix(".part")
-        partial.write_text(log)
-        partial.replace(stored)
-        return log
-
-
 def trim_search(env, folder):
     """Runs one search with the array; returns the chosen code, every trial and the slope."""
-    log = shared_run(env, search_deck(env, f"trim search, {env.process} at 27 C and 1.8 V"),
-                     folder, "trim_search")
+    log = spice.run(search_deck(env, f"trim search, {env.process} at 27 C and 1.8 V"),
+                    folder, "trim_search")
     check_array(log, "trim search", mismatch_on(env))
     trials = trim.parse_trials(log)
     code = trim.choose_code(trials, measure.SLOPE_TARGET)
