@@ -756,3 +756,17 @@ says otherwise.
        settles in 83.0, 92.5 and 72.9 us at tt, ss_cold and ff_hot (start-up
        bench at each corner on commit 53ea0c8), and the stated wait is
        100 us.
+   * - 67
+     - benches
+     - The trim search of note 52 was kept under build/cache/ and copied
+       by the other benches of the same corner or mismatch sample, so
+       benches shared a result and one wrote a cache, which section 1 of
+       the Tool notes rules out. The noisy dark and start-up benches had
+       added two more callers.
+     - Every bench runs its own trim search in its own folder, about 14 s
+       of one core at tt. .ci/run on a clean clone of commit f3abdb4 took
+       40.1 minutes (rows 1633 s, faults 743 s on 8 cores), and each row's
+       worst figure read as in the sign-off run of commit c1e7c20 (the
+       model rows as in their reruns on commit 8ce7549). The conversion
+       bench's 32-cycle runs set the fault stage, as the held-bias fault
+       reruns that bench at every corner.

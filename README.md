@@ -221,16 +221,20 @@ build/crossings/summary.md; doc/crossings.rst keeps its results.
 
 `signoff` is a tool the project needs; it is installed on the project's
 machines and is not part of this repository. Only a run that ends in
-SIGNOFF PASS is signed off. The run of signoff/adc.toml on commit 8f73125
-(section 2, 14 minutes on 8 cores) met every row and caught the four
-planted faults of the column (the trim's top branch at half weight by the
-trim range, the held bias wired onto the lines by the array shift, two Gray
-bits swapped by the logic bench, and trim bit 2 at twice its weight by the
-project's row on the trim law); its lock check failed as section 2 says.
-signoff/comparator.toml on the same commit ended in SIGNOFF PASS, with the
-comparator's layout fault caught by LVS. `make check` starts the flow first,
-in the background, as the flow is the longest single run; the whole of
-.ci/run took 29.1 minutes on commit 6f38a93. `make crossings` was last run
+SIGNOFF PASS is signed off. In .ci/run on a clean clone of commit f3abdb4,
+with an empty HOME, `signoff run signoff/adc.toml` ended in SIGNOFF PASS:
+it met every row, with each row's worst figure as in section 2, and caught
+the four planted faults of the column (the trim's top branch at half weight
+by the trim range, the held bias wired onto the lines by the array shift,
+two Gray bits swapped by the logic bench, and trim bit 2 at twice its
+weight by the project's row on the trim law). signoff/comparator.toml ended
+in SIGNOFF PASS, with the comparator's layout fault caught by LVS. `make
+check` starts the flow first, in the background, as the flow is the longest
+single run. That .ci/run took 40.1 minutes on 8 cores (the rows 1633 s, the
+faults 743 s), over the 30 minutes that the specification aims at: the
+noisy dark bench costs about 75 CPU minutes, and the held-bias fault reruns
+the conversion bench, whose 32-cycle runs are its longest, at every corner.
+`make crossings` was last run
 on the clone of 6e1b316, where it found every binding row met at the corner
 crossings (doc/crossings.rst); it has not been run since the comparator
 lines changed.
