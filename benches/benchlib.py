@@ -297,7 +297,7 @@ def run_bench(name, main):
 
 
 def trim_search(env, folder):
-    """Runs one search with the array; returns the chosen code, every trial and the slope."""
+    """Runs one search with the array; returns the chosen code and every trial's slope by code."""
     log = spice.run(search_deck(env, f"trim search, {env.process} at 27 C and 1.8 V"),
                     folder, "trim_search")
     check_array(log, "trim search", mismatch_on(env))

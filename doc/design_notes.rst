@@ -764,7 +764,8 @@ says otherwise.
        the Tool notes rules out. The noisy dark and start-up benches had
        added two more callers.
      - Every bench runs its own trim search in its own folder, about 14 s
-       of one core at tt. .ci/run on a clean clone of commit f3abdb4 took
+       of one core at tt (a tt sample's search deck from signoff sim
+       ramp_slope, rerun alone). .ci/run on a clean clone of commit f3abdb4 took
        40.1 minutes (rows 1633 s, faults 743 s on 8 cores), and each row's
        worst figure read as in the sign-off run of commit c1e7c20 (the
        model rows as in their reruns on commit 8ce7549). The conversion

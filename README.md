@@ -234,10 +234,9 @@ single run. That .ci/run took 40.1 minutes on 8 cores (the rows 1633 s, the
 faults 743 s), over the 30 minutes that the specification aims at: the
 noisy dark bench costs about 75 CPU minutes, and the held-bias fault reruns
 the conversion bench, whose 32-cycle runs are its longest, at every corner.
-`make crossings` was last run
-on the clone of 6e1b316, where it found every binding row met at the corner
-crossings (doc/crossings.rst); it has not been run since the comparator
-lines changed.
+`make crossings` was last run on the clone of 6e1b316, where it found every
+binding row met at the corner crossings (doc/crossings.rst); it has not
+been run since the comparator lines changed.
 
 ## 6. Contents
 
